@@ -1,0 +1,128 @@
+* ------------------------------------------------------------------------------
+* vref_buffer.spice   Class-AB unity-gain buffer for VREF
+* ------------------------------------------------------------------------------
+
+.subckt vref_buffer vdd vss vin vout fb ibias
+
+* ------------------------------------------------------------------------------
+* Bias mirrors
+* ------------------------------------------------------------------------------
+
+* ibias input diode
+xmnb     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ long L for mirror accuracy
+
+* input stage tail, four times ibias
+xmnt1    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmnt2    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmnt3    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmnt4    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+
+* floating pair sink, half of ibias from two units in series
+xmnf1    gn     ibias  nsink  vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmnf2    nsink  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+
+* pmos bias line
+xmnp     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmpb     pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4   nf=4  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ wide, for a low VSG
+
+* bleed bias line
+xmnq     pbl    ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmpq     pbl    pbl    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=6   l=16  nf=3  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ strong inversion for bleed matching
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+
+* input pair
+xmn1     d1     fb     tail   vss    sky130_fd_pr__nfet_01v8     w=120 l=2   nf=24 ad=34.8  as=34.8  pd=240.58 ps=240.58  $ 240 um^2 for offset, short L keeps the gate load off vin
+xmn2     d2     vin    tail   vss    sky130_fd_pr__nfet_01v8     w=120 l=2   nf=24 ad=34.8  as=34.8  pd=240.58 ps=240.58  $ matched to xmn1
+
+* Bleeds take most of the pair current at the cascode sources, so the load
+* carries less and keeps its output resistance at 0.22 V VSD at ff and 125 C.
+xmpe1    d1     pbl    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=6   l=16  nf=3  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ copy of xmpq, ibias
+xmpe2    d2     pbl    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=6   l=16  nf=3  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ copy of xmpq, ibias
+
+* cascodes
+xmc1     mirror vcas   d1     vss    sky130_fd_pr__nfet_01v8_lvt w=40  l=1   nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ wide, weak inversion for a high source pole
+xmc2     gp     vcas   d2     vss    sky130_fd_pr__nfet_01v8_lvt w=40  l=1   nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ matched to xmc1
+
+* The cascode gate sits one replica VGS and 0.12 V of resistor drop above
+* the tail, so the pair keeps its VDS as vin moves. The replica current
+* returns through the tail and is taken from the pair.
+xmcp     vcas   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=20  l=4   nf=2  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ half of xmpb
+xmcb     vcas   vcas   cs     vss    sky130_fd_pr__nfet_01v8_lvt w=10  l=1   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ replica of xmc1
+xrc1     cs     rc1    vss    sky130_fd_pr__res_high_po w=0.69 l=50   $ 96 kOhm in four units
+xrc2     rc1    rc2    vss    sky130_fd_pr__res_high_po w=0.69 l=50
+xrc3     rc2    rc3    vss    sky130_fd_pr__res_high_po w=0.69 l=50
+xrc4     rc3    tail   vss    sky130_fd_pr__res_high_po w=0.69 l=50
+
+* load mirror
+xmpl1    mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4   nf=16 ad=23.2  as=23.2  pd=160.58 ps=160.58  $ wide, weak inversion at 3 uA
+xmpl2    gp     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4   nf=16 ad=23.2  as=23.2  pd=160.58 ps=160.58  $ matched to xmpl1
+
+* This copy of the floating pair sink loads the mirror input, so the mirror
+* itself feeds the floating pair and no pmos source is needed on gp.
+xmns1    mirror ibias  ns     vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf1
+xmns2    ns     ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf2
+
+* ------------------------------------------------------------------------------
+* Class-AB control
+* ------------------------------------------------------------------------------
+
+* floating pair
+xmfp     gn     vbp    gp     gp     sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own n-well on source saves body effect
+xmfn     gp     vbn    gn     vss    sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xmnd2 at a quarter of its current
+
+* nmos loop, two diodes to vss
+xmpn     vbn    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4   nf=4  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ unit copy of xmpb
+xmnd2    vbn    vbn    nd     vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ four times xmfn
+xmnd1    nd     nd     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ xmno over 20
+
+* pmos loop: one diode, and the replica of xmfp held by a current loop in place
+* of a second diode, because two stacked lvt diodes leave no room at ss and -40 C
+xmpd     kp     kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=25  l=2   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ xmpo over 20
+xmpr     vss    vbp    kp     kp     sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ four times xmfp
+xmps     vbp    kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=25  l=2   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ senses the xmpd current
+xmnv     vbp    ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ sets the xmpd current to ibias
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+xmpo     vout   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=500 l=2   nf=100 ad=145  as=145   pd=1000.58 ps=1000.58  $ L=2 keeps VSG over 0.22 V at ff and 125 C
+xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=80 ad=116   as=116   pd=800.58 ps=800.58  $ 0.5 mA sink with gate below 0.7 V
+
+* miller compensation
+xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.3 MHz crossover at tt
+xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=20   $ 10 kOhm, more peaks the loop gain above 5 MHz when sinking 0.5 mA
+
+* gn follows gp through this capacitor above a few MHz, because the floating
+* pair alone leaves a pole near the crossover on the nmos side
+xcgg     gp     gn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, more slows the class-AB recovery after a step
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_tail   tail   vss  5f
+cw_d1     d1     vss  5f
+cw_d2     d2     vss  5f
+cw_mirror mirror vss  5f
+cw_gp     gp     vss  10f
+cw_gn     gn     vss  10f
+cw_pbias  pbias  vss  10f
+cw_pbl    pbl    vss  5f
+cw_vcas   vcas   vss  5f
+cw_cs     cs     vss  2f
+cw_rc1    rc1    vss  2f
+cw_rc2    rc2    vss  2f
+cw_rc3    rc3    vss  2f
+cw_ns     ns     vss  2f
+cw_vbp    vbp    vss  5f
+cw_vbn    vbn    vss  5f
+cw_nd     nd     vss  2f
+cw_kp     kp     vss  5f
+cw_cz     cz     vss  5f
+cw_nsink  nsink  vss  2f
+
+.ends vref_buffer
