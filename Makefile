@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile   Simulation, sign-off and plots of the 1.2 V reference
+# ------------------------------------------------------------------------------
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN     := signoff/bandgap.toml
+SIM      := build/signoff/bandgap.sim
+PLOTS    := doc/plots
+
+.PHONY: all sim check test netlists signoff zerotc plots clean
+
+all: sim
+
+# ------------------------------------------------------------------------------
+# Main job at typical: supply ramp, both mux states, VREF against temperature
+# ------------------------------------------------------------------------------
+
+sim:
+	signoff sim $(MAIN) top --corner tt
+	rm -rf build/sim && mkdir -p build/sim
+	cp $(SIM).top/spec/top/tt/top_waves.txt build/sim/
+	signoff sim $(MAIN) tc --corner tt --samples 0
+	cp $(SIM).tc/spec/tc/tt/tc_*.log build/sim/
+	tclsh scripts/plots.tcl build/sim $(PLOTS)
+
+# ------------------------------------------------------------------------------
+# Test command: own tests, then every configuration, then the open items
+# ------------------------------------------------------------------------------
+
+check: test signoff
+
+# the committed ladder must be what its generator types out
+test:
+	tclsh scripts/trim_ladder.tcl | cmp - spice/trim_ladder.spice
+	tclsh tests/all.tcl
+
+netlists:
+	tclsh scripts/trim_ladder.tcl > spice/trim_ladder.spice
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Zero-TC voltage at the three resistor corners
+# ------------------------------------------------------------------------------
+
+zerotc:
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(MAIN) zero_tc --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build
