@@ -93,7 +93,7 @@ the project: the core with a resistor string for the ladder and an NMOS diode
 for the buffer, the buffer with vin at 1.2 V through 100 kOhm and an ideal
 ibias, the ladder and mux with a PTAT current source and one pnp unit for the
 core. "Bench NAME, CORNER" is a bench of the project on the whole macro, run
-with ``signoff sim``. The sign-off run is ``.ci/run`` on commit 260638e.
+with ``signoff sim``. The sign-off run is ``.ci/run`` on commit f8a18c1.
 
 3.1 Test mux gate on vbe
 ------------------------
@@ -328,7 +328,7 @@ copy of the configuration that adds three crossing corners: ss at 125 C and
 1.62 V with high sheet resistance (ss_hot), ff at -40 C and 1.98 V with low
 sheet resistance (ff_cold), and ff at 125 C and 1.62 V with low sheet
 resistance (ff_hot_low). The table gives what those runs printed, on the
-schematic of commit 260638e.
+same circuit files as the sign-off run on commit f8a18c1.
 
 .. list-table::
    :header-rows: 1

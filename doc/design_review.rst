@@ -112,7 +112,7 @@ column says whether that run has been made on the present circuits.
 =========================
 
 Each status above comes from the runs listed here. All of them simulate the
-schematic. The sign-off run is ``.ci/run`` on commit 260638e, and the runs
+schematic. The sign-off run is ``.ci/run`` on commit f8a18c1, and the runs
 of the core alone are the core block bench of the design notes.
 
 .. list-table::
