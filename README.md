@@ -58,8 +58,7 @@ The diagram shows the signal path and the blocks of spice/.
 Every figure below comes from the schematic, in one sign-off run: `.ci/run`
 on a clean clone of commit f8a18c1 with an empty HOME, which ran `signoff
 run signoff/bandgap.toml` to SIGNOFF OPEN in 8.5 minutes on 8 cores. Each
-figure
-is the worst over the three locked corners (tt at 1.8 V and 27 C; ss at
+figure is the worst over the three locked corners (tt at 1.8 V and 27 C; ss at
 1.62 V, -40 C and high sheet resistance; ff at 1.98 V, 125 C and low sheet
 resistance) unless the row names fewer. Mismatch rows use 30 fixed-seed
 samples. The table lists every row of the run.
