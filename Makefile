@@ -6,8 +6,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN     := signoff/bandgap.toml
 SIM      := build/signoff/bandgap.sim
 PLOTS    := doc/plots
+CELLS    := bandgap_core core_amp startup trim_ladder
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check test netlists signoff zerotc plots clean
+.PHONY: all sim check test netlists layout signoff zerotc plots clean
 
 all: sim
 
@@ -27,7 +29,7 @@ sim:
 # Test command: own tests, then every configuration, then the open items
 # ------------------------------------------------------------------------------
 
-check: test signoff
+check: test layout signoff
 
 # the committed ladder must be what its generator types out
 test:
@@ -44,6 +46,19 @@ signoff:
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Core layout, one Magic script a cell, written to build/layout/CELL.gds
+# ------------------------------------------------------------------------------
+
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || \
+	    { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Zero-TC voltage at the three resistor corners

@@ -16,10 +16,10 @@ rten    test_en   0  1k
 rtsel   test_sel  0  1k
 
 * the top level, with a probe between the amplifier output and pgate
-xcore  vdd 0 pgate x1 a b amp_bias ibias  bandgap_core
+xcore  vdd 0 pgate x1 x2 a c amp_bias ibias  bandgap_core
 xamp   vdd 0 b a amp_out amp_bias         core_amp
 xstart vdd 0 pgate                        startup
-xtrim  vdd 0 x1 a vtap trim4 trim3 trim2 trim1 trim0  trim_ladder
+xtrim  vdd 0 x1 x2 a b c vtap trim4 trim3 trim2 trim1 trim0  trim_ladder
 xbuf   vdd 0 vtap vref vref ibias         vref_buffer
 xmux   vdd 0 vref a test test_en test_sel test_mux
 
@@ -28,8 +28,10 @@ iprobe  0        amp_out  dc 0 ac {1-inject}
 
 cw_pgate    pgate    0  8f
 cw_x1       x1       0  5f
+cw_x2       x2       0  5f
 cw_a        a        0  12f
 cw_b        b        0  5f
+cw_c        c        0  8f
 cw_amp_bias amp_bias 0  4f
 cw_ibias    ibias    0  10f
 cw_vtap     vtap     0  10f
@@ -38,6 +40,10 @@ cw_test     test     0  20f
 
 cload   vref   0     {cload}
 rmeter  test   0     1g
+
+* blocks that stay schematic where only the core is drawn
+.include spice/vref_buffer.spice
+.include spice/test_mux.spice
 
 .control
 set num_threads=1

@@ -23,6 +23,11 @@ rmeter  test   0     1g
 
 .include spice/bandgap.spice
 
+* starting values at the working point, so that each operating point
+* converges without the transient fallback
+.nodeset v(xdut.a)=0.77 v(xdut.b)=0.77 v(xdut.pgate)=0.6 v(xdut.x1)=1.25
+.nodeset v(vref)=1.2 v(xdut.vtap)=1.2
+
 .control
 set num_threads=1
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.vtap)

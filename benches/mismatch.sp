@@ -14,12 +14,33 @@ rtrim0  trim0  vdd   1k
 rten    test_en   0  1k
 rtsel   test_sel  0  1k
 
-xdut vdd 0 vref test trim4 trim3 trim2 trim1 trim0 test_en test_sel bandgap
+* The top level block by block, with a 0 V source in each branch where it
+* crosses from the core into the ladder. Extracted cells renumber their
+* devices, so the branch currents are read here and not from the devices.
+xcore  vdd 0 pgate x1_core x2_core a c amp_bias ibias  bandgap_core
+xamp   vdd 0 b a pgate amp_bias           core_amp
+xstart vdd 0 pgate                        startup
+xtrim  vdd 0 x1 x2 a b c vtap trim4 trim3 trim2 trim1 trim0  trim_ladder
+xbuf   vdd 0 vtap vref vref ibias         vref_buffer
+xmux   vdd 0 vref a test test_en test_sel test_mux
+
+vmp1    x1_core  x1   0
+vmp2    x2_core  x2   0
+
+cw_pgate    pgate    0  8f
+cw_x1       x1       0  5f
+cw_x2       x2       0  5f
+cw_a        a        0  12f
+cw_b        b        0  5f
+cw_c        c        0  8f
+cw_amp_bias amp_bias 0  4f
+cw_ibias    ibias    0  10f
+cw_vtap     vtap     0  10f
+cw_vref     vref     0  20f
+cw_test     test     0  20f
 
 cload   vref   0     {cload}
 rmeter  test   0     1g
-
-.include spice/bandgap.spice
 
 .control
 set num_threads=1
@@ -27,25 +48,24 @@ set num_threads=1
 * operating point, solved again after a reset from a power-up transient
 * (optran) when the first solution is off the working point
 op
-let follow = abs(v(vref) - v(xdut.vtap))
-let select = abs(v(xdut.vtap) - v(xdut.xtrim.tap15))
-if follow > 5m | select > 1m | v(xdut.a) < 0.4
+let follow = abs(v(vref) - v(vtap))
+let select = abs(v(vtap) - v(xtrim.tap15))
+if follow > 5m | select > 1m | v(a) < 0.4
   reset
   optran 1 0 0 100n 200u 20u
   op
 end
-let follow = abs(v(vref) - v(xdut.vtap))
-let select = abs(v(xdut.vtap) - v(xdut.xtrim.tap15))
-if follow > 5m | select > 1m | v(xdut.a) < 0.4
+let follow = abs(v(vref) - v(vtap))
+let select = abs(v(vtap) - v(xtrim.tap15))
+if follow > 5m | select > 1m | v(a) < 0.4
   echo "mismatch: operating point off the working point"
   quit 1
 end
 
-* drain currents of the six MP1 and six MP2 units
-let mp1 = abs(@m.xdut.xcore.xmp1_1.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp1_2.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp1_3.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp1_4.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp1_5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp1_6.msky130_fd_pr__pfet_01v8[id])
-let mp2 = abs(@m.xdut.xcore.xmp2_1.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp2_2.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp2_3.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp2_4.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp2_5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xcore.xmp2_6.msky130_fd_pr__pfet_01v8[id])
-let mirror_ratio_pct = 100*(mp1/mp2 - 1)
-let amp_offset_mv = 1000*(v(xdut.a) - v(xdut.b))
+let mirror_ratio_pct = 100*(i(vmp1)/i(vmp2) - 1)
+let amp_offset_mv = 1000*(v(a) - v(b))
+let branch_ua = 1e6*i(vmp1)
+echo "branch_ua = $&branch_ua"
 echo "mirror_ratio_pct = $&mirror_ratio_pct"
 echo "amp_offset_mv = $&amp_offset_mv"
 .endc

@@ -25,6 +25,10 @@ cmeter  test   0     50p
 
 .include spice/bandgap.spice
 
+* blocks that stay schematic where only the core is drawn
+.include spice/vref_buffer.spice
+.include spice/test_mux.spice
+
 .control
 set num_threads=1
 op

@@ -43,7 +43,7 @@ if offset > 2m | v(xdut.a) < 0.4
   quit 1
 end
 let vbe_25 = v(xdut.a)
-let ptat_25 = v(xdut.b) - v(xdut.xcore.c)
+let ptat_25 = v(xdut.b) - v(xdut.c)
 set vbe_cold = "$&vbe_25"
 set ptat_cold = "$&ptat_25"
 set temp=29
@@ -61,7 +61,7 @@ if offset > 2m | v(xdut.a) < 0.4
   quit 1
 end
 let vbe_29 = v(xdut.a)
-let ptat_29 = v(xdut.b) - v(xdut.xcore.c)
+let ptat_29 = v(xdut.b) - v(xdut.c)
 set vbe_hot = "$&vbe_29"
 set ptat_hot = "$&ptat_29"
 set temp=27
@@ -79,7 +79,7 @@ if offset > 2m | v(xdut.a) < 0.4
   quit 1
 end
 let vbe_v = v(xdut.a)
-let ptat_v = v(xdut.b) - v(xdut.xcore.c)
+let ptat_v = v(xdut.b) - v(xdut.c)
 let ptat_mv = 1000*ptat_v
 
 * gain of the R1 drop that cancels the VBE slope, and the voltage it gives

@@ -15,15 +15,13 @@ set step_length     2.4
 set resistor_width  0.69
 set unit_count      25
 set step_count      31
+set r1_count        4
 
 set switch_n_width  1.0
 set switch_p_width  2.0
 set switch_length   0.15
 set inverter_n_width 0.42
 set inverter_p_width 0.84
-
-# select line wire loads by level, in fF
-set line_load {20 12 8 5 4}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -32,23 +30,25 @@ set line_load {20 12 8 5 4}
 proc mos {name drain gate source body model width length note} {
     set area [format %.4g [expr {0.29 * $width}]]
     set perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
-    return [format "%-10s %-8s %-8s %-8s %-4s %-28s w=%-5s l=%-5s ad=%-7s as=%-7s pd=%-6s ps=%-6s \$ %s" \
+    return [format "%-13s %-10s %-8s %-10s %-4s %-28s w=%-5s l=%-5s ad=%-7s as=%-7s pd=%-6s ps=%-6s \$ %s" \
         $name $drain $gate $source $body $model $width $length $area $area $perimeter $perimeter $note]
 }
 
+# The width-specific name is the one that Magic extracts and netgen matches.
 proc resistor {name top bottom length note} {
-    global resistor_width
-    return [format "%-10s %-8s %-8s vss  sky130_fd_pr__res_high_po w=%s l=%-5s \$ %s" \
-        $name $top $bottom $resistor_width $length $note]
-}
-
-proc wire {net load} {
-    return [format "%-14s %-8s vss  %sf" cw_$net $net $load]
+    return [format "%-13s %-10s %-10s vss  sky130_fd_pr__res_high_po_0p69 l=%-5s \$ %s" \
+        $name $top $bottom $length $note]
 }
 
 proc tap {k} {
     if {$k == 31} { return x1 }
     return tap$k
+}
+
+# the same net in the R2b copy
+proc copy_tap {k} {
+    if {$k == 31} { return x2 }
+    return copy$k
 }
 
 # tree node k after level j, level 5 is the output
@@ -70,7 +70,7 @@ put $rule
 put "* trim_ladder.spice   PTAT gain ladder, typed out by scripts/trim_ladder.tcl"
 put $rule
 put
-put ".subckt trim_ladder vdd vss x1 a vtap trim4 trim3 trim2 trim1 trim0"
+put ".subckt trim_ladder vdd vss x1 x2 a b c vtap trim4 trim3 trim2 trim1 trim0"
 put
 
 put $rule
@@ -93,6 +93,39 @@ put "* trim steps, tap 31 is x1"
 for {set k 1} {$k <= $step_count} {incr k} {
     put [resistor xstep$k [tap $k] [tap [expr {$k - 1}]] $step_length "4.27 mV of VREF per step"]
 }
+put
+
+put $rule
+put "* R2b, the copy of R2 from x2 to node b"
+put $rule
+put
+put "* The copy repeats R2 segment by segment, so x2 sits at x1 at every corner"
+put "* and temperature."
+set below b
+for {set i 1} {$i <= $unit_count} {incr i} {
+    set above copy_r2_$i
+    put [resistor xcopy_unit$i $above $below $unit_length "unit"]
+    set below $above
+}
+put [resistor xcopy_adjust copy0 $below $adjust_length "copy of the adjust segment"]
+for {set k 1} {$k <= $step_count} {incr k} {
+    put [resistor xcopy_step$k [copy_tap $k] [copy_tap [expr {$k - 1}]] $step_length "step"]
+}
+put
+
+put $rule
+put "* R1, from node b to node c"
+put $rule
+put
+put "* Four units set about 2.55 uA at tt, where the zero-TC voltages of the three"
+put "* resistor corners straddle 1.200 V."
+set below c
+for {set i 1} {$i < $r1_count} {incr i} {
+    set above r1_$i
+    put [resistor xr1_$i $above $below $unit_length "unit"]
+    set below $above
+}
+put [resistor xr1_$r1_count b $below $unit_length "unit"]
 put
 
 put $rule
@@ -143,22 +176,6 @@ put "* current from node a inside the core loop's bandwidth."
 put "xfilter    vtap     a        sky130_fd_pr__cap_mim_m3_1 w=100 l=100  \$ 20 pF, several times the gate load of the pair"
 put
 
-put $rule
-put "* Estimated wire loads"
-put $rule
-put
-put "* string nodes"
-for {set i 1} {$i <= $unit_count} {incr i} { put [wire r2_$i 2] }
-for {set k 0} {$k < 31} {incr k} { put [wire tap$k 3] }
-put
-put "* tree nodes"
-foreach level {1 2 3 4} load {3 4 6 8} {
-    for {set k 0} {$k < (32 >> $level)} {incr k} { put [wire [node $level $k] $load] }
-}
-put
-put "* select lines"
-for {set bit 0} {$bit < 5} {incr bit} { put [wire trim${bit}_b [lindex $line_load $bit]] }
-put
 put ".ends trim_ladder"
 
 puts [join $lines \n]

@@ -83,19 +83,8 @@ xm6_6 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 xcc  out nz sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 * Nulling resistor of three 10.5 um segments (16 kOhm), above 1/gm of the second
 * stage so the zero sits in the left half-plane and adds phase at crossover.
-xrz1 nz  rz1 vss sky130_fd_pr__res_high_po w=0.69 l=10.5
-xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.69 l=10.5
-xrz3 rz2 n1  vss sky130_fd_pr__res_high_po w=0.69 l=10.5
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_tail tail vss 15f
-cw_n1   n1   vss 8f
-cw_n2   n2   vss 8f
-cw_nz   nz   vss 4f
-cw_rz1  rz1  vss 2f
-cw_rz2  rz2  vss 2f
+xrz1 nz  rz1 vss sky130_fd_pr__res_high_po_0p69 l=10.5
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po_0p69 l=10.5
+xrz3 rz2 n1  vss sky130_fd_pr__res_high_po_0p69 l=10.5
 
 .ends core_amp

@@ -40,20 +40,4 @@ xmpw_10 w9    vss vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1
 * a relaxation cycle with the amplifier at ss, -40 C.
 xmnp   pgate flag  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_sense sense vss 3f
-cw_flag  flag  vss 3f
-cw_w1  w1  vss 2f
-cw_w2  w2  vss 2f
-cw_w3  w3  vss 2f
-cw_w4  w4  vss 2f
-cw_w5  w5  vss 2f
-cw_w6  w6  vss 2f
-cw_w7  w7  vss 2f
-cw_w8  w8  vss 2f
-cw_w9  w9  vss 2f
-
 .ends startup

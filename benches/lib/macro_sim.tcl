@@ -42,10 +42,20 @@ proc macro::circuit {} {
     variable root
     set header  [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist \
+
+    # blocks that stay schematic where only the core is drawn
+    set text [read_file $netlist]
+    set extra {}
+    foreach cell {vref_buffer test_mux} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            lappend extra ".include [file join $root spice $cell.spice]"
+        }
+    }
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @EXTRA@ [join $extra \n] \
                              @TOP@ [file join $root spice bandgap.spice]] {
 .include @HEADER@
 .include @NETLIST@
+@EXTRA@
 .include @TOP@
 
 .param b4=0 b3=1 b2=1 b1=1 b0=1 enable=0 select=0 cload=100p
@@ -68,7 +78,7 @@ rtsel   drive_sel test_sel  1k
 
 * Starting values near the working point. ngspice solves every point of a
 * temperature sweep from scratch, and halves its gmin stepping with these.
-.nodeset v(xdut.a)=0.77 v(xdut.b)=0.77 v(xdut.pgate)=0.7 v(xdut.x1)=1.25
+.nodeset v(xdut.a)=0.77 v(xdut.b)=0.77 v(xdut.pgate)=0.6 v(xdut.x1)=1.25
 .nodeset v(vref)=1.2 v(xdut.vtap)=1.2
 
 xdut vdd 0 vref test trim4 trim3 trim2 trim1 trim0 test_en test_sel bandgap
