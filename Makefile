@@ -8,8 +8,9 @@ SIM      := build/signoff/bandgap.sim
 PLOTS    := doc/plots
 CELLS    := bandgap_core core_amp startup trim_ladder
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim check test netlists layout signoff zerotc plots clean
+.PHONY: all sim check test netlists layout layout_plots signoff zerotc tools clean
 
 all: sim
 
@@ -17,13 +18,20 @@ all: sim
 # Main job at typical: supply ramp, both mux states, VREF against temperature
 # ------------------------------------------------------------------------------
 
-sim:
+sim: tools layout
 	signoff sim $(MAIN) top --corner tt
 	rm -rf build/sim && mkdir -p build/sim
 	cp $(SIM).top/spec/top/tt/top_waves.txt build/sim/
 	signoff sim $(MAIN) tc --corner tt --samples 0
 	cp $(SIM).tc/spec/tc/tt/tc_*.log build/sim/
 	tclsh scripts/plots.tcl build/sim $(PLOTS)
+
+# a new machine lacks gnuplot, which Debian serves as gnuplot-nox
+tools:
+	@command -v gnuplot >/dev/null || { \
+	    export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get install -y -qq gnuplot-nox >/dev/null 2>&1 || \
+	    { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }; }
 
 # ------------------------------------------------------------------------------
 # Test command: own tests, then every configuration, then the open items
@@ -52,6 +60,10 @@ signoff:
 # ------------------------------------------------------------------------------
 
 layout: $(CELLS:%=build/layout/%.gds)
+
+# pictures of the drawn cells, from the built GDS
+layout_plots: layout
+	$(PYTHON) scripts/layout_plots.py build/layout $(PLOTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

@@ -40,7 +40,15 @@ meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_10_db find rejection_db at=10
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_10k_db find rejection_db at=10k
+
+* the core alone at the tap, and the ripple that the buffer adds to it
+let vtap_db = -db(v(xdut.vtap))
+let buffer_db = -db(v(vref) - v(xdut.vtap))
+meas ac psrr_vtap_100k_db find vtap_db at=100k
+meas ac psrr_buffer_100k_db find buffer_db at=100k
 echo "psrr_100k_db = $&psrr_100k_db"
+echo "psrr_vtap_100k_db = $&psrr_vtap_100k_db"
+echo "psrr_buffer_100k_db = $&psrr_buffer_100k_db"
 .endc
 
 .end
