@@ -41,6 +41,10 @@ cw_test     test     0  20f
 cload   vref   0     {cload}
 rmeter  test   0     1g
 
+* node sets at the working point, so the operating point starts there
+.nodeset v(a)=0.77 v(b)=0.77 v(pgate)=0.6 v(x1)=1.25
+.nodeset v(vref)=1.2 v(vtap)=1.2
+
 * blocks that stay schematic where only the core is drawn
 .include spice/vref_buffer.spice
 .include spice/test_mux.spice

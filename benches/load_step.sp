@@ -24,6 +24,10 @@ iload   vref   0     pwl(0 0 20u 0 20.1u 0.5m 30u 0.5m 30.1u 0 40u 0 40.1u -0.5m
 
 .include spice/bandgap.spice
 
+* node sets at the working point, so the operating point starts there
+.nodeset v(xdut.a)=0.77 v(xdut.b)=0.77 v(xdut.pgate)=0.6 v(xdut.x1)=1.25
+.nodeset v(vref)=1.2 v(xdut.vtap)=1.2
+
 .control
 set num_threads=1
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.vtap) v(xdut.xtrim.tap15)

@@ -21,6 +21,10 @@ rmeter  test   0     1g
 
 .include spice/bandgap.spice
 
+* node sets at the working point, so the operating point starts there
+.nodeset v(xdut.a)=0.77 v(xdut.b)=0.77 v(xdut.pgate)=0.6 v(xdut.x1)=1.25
+.nodeset v(vref)=1.2 v(xdut.vtap)=1.2
+
 .control
 set num_threads=1
 * The operating point must be the working point. A retry by optran is no use

@@ -11,7 +11,7 @@ set size(pmos)  {sky130_fd_pr__pfet_01v8            40     20   }
 set size(nmos)  {sky130_fd_pr__nfet_01v8            10     8    }
 set size(rdeg)  {sky130_fd_pr__res_high_po_2p85     2.85   40   }
 set size(rsb)   {sky130_fd_pr__res_high_po_0p69     0.69   10.85}
-set size(rsa)   {sky130_fd_pr__res_high_po_0p35     0.35   56   }
+set size(rsa)   {sky130_fd_pr__res_high_po_0p35     0.35   37   }
 set size(pnp)   {sky130_fd_pr__pnp_05v5_W0p68L0p68  0.68   0.68 }
 
 foreach device [array names size] {
@@ -23,7 +23,7 @@ foreach device [array names size] {
 # ------------------------------------------------------------------------------
 
 # PMOS row, left to right (d dummy, b MPB, a MPA, 1 MP1, 2 MP2)
-set pmos_row {d b b b a 1 2 2 1 1 2 2 1 1 2 2 1 a b b b d}
+set pmos_row {d a b b b a 1 2 2 1 1 2 2 1 1 2 2 1 a b b b d}
 array set pmos_source {b sb  a sa  1 s1  2 s2}
 array set pmos_drain  {b ibias  a nbias  1 x1  2 x2}
 

@@ -12,14 +12,14 @@
 # well taps (LU.3).
 #                  generator                        w      l      nf
 set size(bias)   {sky130_fd_pr__pfet_01v8           20     4      2 }
-set size(tail)   {sky130_fd_pr__pfet_01v8           20     4      3 }
+set size(tail)   {sky130_fd_pr__pfet_01v8           20     4      4 }
 set size(source) {sky130_fd_pr__pfet_01v8           20     4      6 }
 set size(pair0)  {sky130_fd_pr__pfet_01v8_lvt       25     7      16}
 set size(pair1)  {sky130_fd_pr__pfet_01v8_lvt       25     7      16}
 set size(pair2)  {sky130_fd_pr__pfet_01v8_lvt       25     7      16}
 set size(pair3)  {sky130_fd_pr__pfet_01v8_lvt       25     7      16}
 set size(load)   {sky130_fd_pr__nfet_01v8           20     20     4 }
-set size(stage)  {sky130_fd_pr__nfet_01v8           10     5      4 }
+set size(stage)  {sky130_fd_pr__nfet_01v8           10     5      3 }
 set size(rz)     {sky130_fd_pr__res_high_po_0p69    0.69   10.5   3 }
 
 # Miller capacitor, nx by ny units at the generator's largest size
@@ -28,10 +28,10 @@ set size(cc)     {sky130_fd_pr__cap_mim_m3_1        30     30     4   4 }
 
 # Source and drain nets of each group from left to right, and the gate net
 set columns(bias)   {vdd bias vdd}
-set columns(tail)   {vdd tail vdd tail}
+set columns(tail)   {vdd tail vdd tail vdd}
 set columns(source) {vdd out vdd out vdd out vdd}
 set columns(load)   {n1 vss n2 vss n1}
-set columns(stage)  {vss out vss out vss}
+set columns(stage)  {vss out vss out}
 array set gate_net  {bias bias  tail bias  source bias  load n2  stage n1}
 
 # Input pair, finger by finger (a inp, b inn, d dummy). Each row is

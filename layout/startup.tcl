@@ -9,7 +9,7 @@
 # The sense PMOS is drawn as two fingers of half its width, and the pull-up
 # stack as five rows of two fingers chained end to end.
 #                  generator                  w      l     nf   rows
-set size(sense)  {sky130_fd_pr__pfet_01v8     15     20    2    1}
+set size(sense)  {sky130_fd_pr__pfet_01v8     7.5    20    2    1}
 set size(stack)  {sky130_fd_pr__pfet_01v8     0.42   20    2    5}
 set size(mirror) {sky130_fd_pr__nfet_01v8     2      4     2    1}
 set size(pull)   {sky130_fd_pr__nfet_01v8     0.5    4     1    1}

@@ -74,13 +74,15 @@ xrsb_5 sb_4  sb_5 vss sky130_fd_pr__res_high_po_0p69 l=10.85
 xrsb_6 sb_5  sb_6 vss sky130_fd_pr__res_high_po_0p69 l=10.85
 xrsb_7 sb_6  sb   vss sky130_fd_pr__res_high_po_0p69 l=10.85
 
-* Amplifier bias. Two units at a third of the branch current, tripled by the
-* NMOS mirror, to keep gate capacitance off pgate.
+* Amplifier bias. Three units at half the branch current, tripled by the
+* NMOS mirror: enough current to charge the pair's 23 pF tail node within
+* the start-up time at ss, -40 C, and little gate capacitance on pgate.
 xmpa_1 nbias pgate sa vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpa_2 nbias pgate sa vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* three times the MP1 resistor, 113 kOhm
-xrsa_1 vdd   sa_1 vss sky130_fd_pr__res_high_po_0p35 l=56
-xrsa_2 sa_1  sa   vss sky130_fd_pr__res_high_po_0p35 l=56
+xmpa_3 nbias pgate sa vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* twice the MP1 resistor, 75 kOhm, for the same drop at 1.5 times its current
+xrsa_1 vdd   sa_1 vss sky130_fd_pr__res_high_po_0p35 l=37
+xrsa_2 sa_1  sa   vss sky130_fd_pr__res_high_po_0p35 l=37
 * diode and 1:3 mirror, VDS,sat well under the amp_bias level at ss_cold
 xmna_d  nbias    nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmna_1  amp_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -14,10 +14,12 @@
 xmpb_1 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpb_2 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail, three units for 1.5 times the bias current
+* tail, four units for twice the bias current, which sets how fast the
+* 23 pF of the pair's well charges at start-up
 xmpt_1 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpt_2 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpt_3 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpt_4 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -59,12 +61,12 @@ xm4_2 n1 n2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 * Second stage
 * ------------------------------------------------------------------------------
 
-* Four W/L 10/5 units at the current density of the load, so n1 rests near
-* the load's VGS with little systematic offset and a small gate load.
+* Three W/L 10/5 units at the current density of the load (each load side
+* carries the bias current, this stage three times it), so n1 rests near the
+* load's VGS with little systematic offset and a small gate load.
 xm5_1 out n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm5_2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm5_3 out n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm5_4 out n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * source, six units for 3 times the bias current
 xm6_1 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

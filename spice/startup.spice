@@ -8,8 +8,9 @@
 * Current sense
 * ------------------------------------------------------------------------------
 
-* an eighth of the branch current
-xmps   sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* a sixteenth of the branch current; a small sense keeps the flag high, and
+* the pull-down on, until the core current is well on its way
+xmps   sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * sense mirror, 1:1
 xmnd   sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnm   flag  sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
