@@ -53,7 +53,8 @@ about 7.43 times R1. The same measurement on the transistor-level macro is
 
 The bench zero_tc runs the whole macro at 25, 27 and 29 C and takes the gain
 of the R1 drop that cancels the VBE slope at 27 C. The table gives the result
-of ``make zerotc`` with the resistor unit at 0.69 by 10.85 um (section 3.9).
+of ``make zerotc`` on commit 73aa1f1, with the resistor unit at 0.69 by
+10.85 um (section 3.9) and the four core cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -65,35 +66,42 @@ of ``make zerotc`` with the resistor unit at 0.69 by 10.85 um (section 3.9).
      - Zero-TC voltage (V)
    * - tt
      - 0.7695
-     - 58.05
-     - 7.424
-     - 1.2005
+     - 58.06
+     - 7.426
+     - 1.2007
    * - ss, 1.62 V, high sheet
      - 0.7704
      - 57.84
-     - 7.505
-     - 1.2044
+     - 7.506
+     - 1.2045
    * - ff, 1.98 V, low sheet
      - 0.7690
      - 58.37
-     - 7.308
-     - 1.1955
+     - 7.310
+     - 1.1957
 
 The three straddle 1.200 V within 5 mV, at a branch current of about
-2.55 uA at tt.
+2.6 uA at tt.
 
 3. Failures met
 ===============
 
-The failures below were met while the blocks were designed and joined. Every
-figure in these notes comes from the schematic, and each names its run in one
-of three ways. A block bench is a deck of one block with stand-ins for the
-others, run with ``signoff sim`` while the block was designed and not kept in
-the project: the core with a resistor string for the ladder and an NMOS diode
-for the buffer, the buffer with vin at 1.2 V through 100 kOhm and an ideal
-ibias, the ladder and mux with a PTAT current source and one pnp unit for the
-core. "Bench NAME, CORNER" is a bench of the project on the whole macro, run
-with ``signoff sim``. The sign-off run is ``.ci/run`` on commit f8a18c1.
+The failures below were met while the blocks were designed, joined and
+drawn, and each figure names its run in one of these ways. A block bench is
+a deck of one block with stand-ins for the others, run with ``signoff sim``
+while the block was designed and not kept in the project: the core with a
+resistor string for the ladder and an NMOS diode for the buffer, the buffer
+with vin at 1.2 V through 100 kOhm and an ideal ibias, the ladder and mux with
+a PTAT current source and one pnp unit for the core. "Bench NAME, CORNER" is
+a bench of the project on the whole macro, run with ``signoff sim`` on the
+schematic (``--schematic``). "Run f8a18c1" is ``.ci/run`` on a clean clone
+of that commit, the first cut, all on the schematic. "Run 73aa1f1" is
+``make signoff`` on commit 73aa1f1 with nothing else on the machine: both
+configurations, every row of signoff/bandgap.toml with the four core cells
+extracted from build/layout and the buffer and mux from their schematics.
+"Scratch copy" means a copy of the project outside the repository, changed
+as the section says and run with the project's benches; its changes were not
+taken unless the section says so.
 
 3.1 Test mux gate on vbe
 ------------------------
@@ -262,22 +270,52 @@ sinking 0.5 mA at ss_cold.
 3.16 Supply rejection
 ---------------------
 
-PSRR at 100 kHz with 100 pF was about -10 dB at every corner (bench psrr,
-before the tap filter) and is -2.0 dB at worst in the sign-off run, under
-the 40 dB stretch goal. The Miller loop of the core amplifier holds pgate to
-ground above the core loop's crossover, so MP1 sees the supply ripple on its
-VSG, and its current through R2 amplifies it. A fix needs pgate to follow vdd
-at high frequency, for example a second stage referred to vdd. This is open.
+PSRR at 100 kHz with 100 pF was about -10 dB at every corner before the tap
+filter (bench psrr) and -2.0 dB at worst in run f8a18c1, under the 40 dB
+stretch goal. The Miller loop of the core amplifier holds pgate to ground
+above the core loop's crossover, so MP1 sees the supply ripple on its VSG,
+and its current through R2 amplifies it. A fix needs pgate to follow vdd at
+high frequency. Two attempts were made, each on a scratch copy with the
+project's benches, and neither was taken.
 
-One attempt, on a copy of the macro with the project's benches, replaced the
-second stage by a folded cascode into a PMOS common
-source referred to vdd. It oscillated at first, because the stage-2 sink bias
-comes from amp_bias, which follows pgate through the core and so closes a
-positive loop. A low-pass on that bias restored 60 deg of margin, and the
-rejection at 100 kHz rose to 21 to 23 dB (38 to 40 dB at 10 kHz). The
-revision was not taken: at ff_hot the start-up could no longer pull pgate
-down against the lvt PMOS second stage, and with a standard PMOS the start-up
-took over 100 us and VREF moved by 5.7 mV.
+Attempt 1 (first cut) replaced the second stage by a folded cascode into a
+PMOS common source referred to vdd. It oscillated at first, because the
+stage-2 sink bias comes from amp_bias, which follows pgate through the core
+and so closes a positive loop. A low-pass on that bias restored 60 deg of
+margin, and the rejection at 100 kHz rose to 21 to 23 dB (38 to 40 dB at
+10 kHz). At ff_hot the start-up could no longer pull pgate down against the
+lvt PMOS second stage, and with a standard PMOS the start-up took over 100 us
+and VREF moved by 5.7 mV.
+
+Attempt 2 (this revision, after the degeneration of 3.18) kept the lvt input
+pair and folded it into degenerated NMOS sinks with NMOS cascodes and an lvt
+PMOS mirror on vdd, drove pgate from an lvt PMOS referred to vdd with the
+Miller capacitor from pgate to the driver's gate, and held that gate off
+through a switch while the start-up flag was high (DR-18). Its steps:
+
+- The sink mirrored from the core bias through a 1 MOhm low-pass gave 22.5 dB
+  at tt, but set off a relaxation at power-up (VREF 1.049 V in bench top, tt)
+  and raised the amplifier offset sigma to 0.40 mV (bench mismatch, tt, 30
+  samples).
+- A resistor load in place of the PMOS mirror gave 16.8 dB at tt.
+- The sink mirrored from the core bias without the low-pass had no working
+  point.
+- The sink biased from a resistor-fed diode behind a 30 kHz low-pass gave
+  28.2 dB at tt, 22.3 dB at ss_cold and 51.4 dB at ff_hot, with 30.1 dB at
+  vtap at tt (bench psrr at each corner). It missed binding rows: line
+  regulation was 4.89 mV at ff_hot (bench line; about 1.4 mV of systematic
+  offset that moves with the supply), a 1 ms ramp at ff_hot settled at
+  1.598 V (bench startup), and the supply current rose to 186 uA at ff_hot.
+
+A probe with pgate tied to vdd gave 45.4 dB at vtap but only about 23 dB at
+VREF at tt, so the buffer alone limits the row. The psrr bench now prints the
+buffer's own share, the ripple of VREF less that of vtap: 37.2 dB at tt,
+29.9 dB at ss_cold and 41.4 dB at ff_hot in run 73aa1f1, against the 50 dB
+budget of DR-20. Attempt 2's worst corner is 22.3 dB, 17.7 dB short of the
+row, so attempt 3 was not made (a third attempt was due only within 10 dB),
+and the row stays on the pending list at 3.8 dB (ff_hot, run 73aa1f1) with
+these records. A fix needs both a core driver referred to vdd that meets the
+line and start-up rows and a buffer of at least 50 dB at 100 kHz.
 
 3.17 Start-up with the tap filter
 ---------------------------------
@@ -289,6 +327,113 @@ loop does not see. The 20 pF must still charge to the PTAT drop at power-up
 through the ladder and the tap tree, and with minimum switches that took the
 ss_cold start-up from 48 to 84 us (bench startup, ss_cold). Switches of 1 um
 (NMOS) and 2 um (PMOS) bring it to 65 us, against a limit of 100 us.
+
+3.18 Mirror ratio when cold
+---------------------------
+
+In run f8a18c1 the sigma of the MP1 to MP2 current ratio was 0.199 % at tt
+and 0.248 % at ff, -40 C, 1.98 V (crossing run, section 5.1): MP1 and MP2 run
+in weak inversion, where the threshold mismatch passes whole into the ratio
+and grows as the temperature falls. Each source now has eight res_high_po
+segments of 2.85 by 40 um in series with its source (about 37.6 kOhm, 0.1 V at
+27 C), and the amplifier and buffer bias legs carry the same drop through
+narrower resistors. The ratio sigma fell to 0.127 % at tt and 0.149 % at
+ss_cold in run 73aa1f1 (row mirror_mismatch, 30 samples each, extracted
+cells). The crossing at ff, -40 C is in section 5.2.
+
+3.19 Start-up slowed by the degeneration
+----------------------------------------
+
+With the degeneration of 3.18 the 2 us ramp at ss_cold took 89.7 us to settle
+(bench startup, ss_cold) and 99.2 us with the core cells extracted (``signoff
+run signoff/core.toml`` on commit 72d431a, row startup_drawn), against
+100 us, where the first cut took 65 us. The amplifier's bias is a copy of the
+core current, so it starts at almost nothing, and the tail node carries about
+23 pF (the input pair's gate-to-body capacitance, with the well tied to the
+tail) that this small tail current must charge. Trials on scratch copies,
+each bench startup and bench core_loop at ss_cold unless stated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Start-up at ss_cold (us)
+     - Outcome
+   * - tail of four units, second stage of three
+     - 78.1
+     - too little alone
+   * - start-up sense W 15 um and a pull-down of W/L 1/4
+     - 78.1
+     - a relaxation blip at power-up
+   * - 10 pF tap filter in place of 20 pF
+     - 79.7
+     - too little alone
+   * - lvt devices in the amplifier bias tree
+     - 85.3
+     - too little alone
+   * - Miller capacitor of 20 pF
+     - not run
+     - phase margin 50.8 deg at ff_hot
+   * - tail of six units
+     - not run
+     - 59.9 dB of gain and 42 deg of margin at ss_cold
+   * - three MPA units with 2 x 37 um segments, start-up sense W 15 um
+     - 70.8
+     - phase margin 83.5 to 93.5 deg
+   * - the same, with a tail of four units and a second stage of three
+     - 63.7
+     - taken
+
+The amplifier bias leg now has three units (half the branch current, with
+its resistor cut to two 37 um segments for the same drop), the tail four
+units (twice the bias current) with three second-stage units at the load's
+current density, and the start-up sense half its width, so the flag holds
+the pull-down on until the core current is further on its way. The start-up
+at ss_cold is 63.5 us on the schematic (bench startup, ss_cold) and 69.3 us
+with the cells extracted (run 73aa1f1), the core phase margin 75.7 to
+88.5 deg, and the amplifier offset sigma 0.228 mV at tt. The supply current
+at tt rose from 112 to 117.8 uA.
+
+3.20 Operating points from the transient fallback
+-------------------------------------------------
+
+Two benches that solve an operating point without node sets went off the
+working point. In a run of signoff/bandgap.toml on the extracted cells (commit
+72d431a) the mirror ratio sigma at tt read 0.258 %, over the 0.22 % budget,
+because of one sample (tt sample 8) whose gmin and source stepping failed
+and whose transient fallback stopped short of the working point; with node
+sets that sample reads -0.019 %. After the
+change of 3.19, bench load_step at ss_cold started from such a point (VREF at
+0.867 V, node b 37 mV off node a) and failed its own check. The line bench
+had the same fault (DR-15). Every bench that starts from an operating point
+(buffer_loop, core_loop, line, load_step, mismatch, noise, psrr, top) now sets
+nodes a, b, pgate, x1, vtap and VREF to the working point, as the Tcl benches
+did already. The startup bench starts from zero supply and has none.
+
+3.21 Drawing the core
+---------------------
+
+The four cells were drawn from the sizes of 3.18 and then redrawn for 3.19
+by changing the tables at the head of each script. These were met on the way
+(Magic DRC, KLayout DRC and netgen through ``signoff extract``):
+
+- Magic's LU.3 wants every P-diffusion within 15 um of an N-tap. The 40 um
+  fingers of MP1 and MP2 missed it from the taps above and below, so a tap
+  column runs between every pair of units; the input pair is drawn as
+  25 um fingers, four to a 100/7 unit.
+- Magic refuses guard rings that overlap in part between subcells, so only
+  devices of equal height share a ring side in core_amp.
+- The MIM generator draws at most 30 by 30 um, so the Miller capacitor is a
+  4 by 4 array of generator units joined above and below, and the 100 by
+  100 um tap filter in trim_ladder is painted directly.
+- netgen refuses ideal capacitors, so the estimated wire loads left the four
+  drawn schematics; spice/bandgap.spice keeps its own.
+- The generator stops the side-ring metal short of the corners, so the ring
+  sides of the input pair are joined over the whole pair.
+- The planted fault tests/faults/swapped_core_inputs.patch stopped applying
+  when R1 and R2b moved into the ladder and node c became a port of
+  spice/bandgap.spice (signoff: ERROR in the faults check). It was typed out
+  again against the new file.
 
 4. Headroom at ss, -40 C, 1.62 V
 ================================
@@ -322,6 +467,9 @@ and the load regulation there is still 0.37 mV.
 
 5. Crossings
 ============
+
+5.1 First cut
+-------------
 
 The benches of the whole macro ran once outside CI, with ``signoff sim`` on a
 copy of the configuration that adds three crossing corners: ss at 125 C and
@@ -391,4 +539,271 @@ sigma at ff_cold, 0.248 %, is over the 0.22 % budget that holds at tt, because
 the mirror's gm/I is highest cold. A longer unit is not available (the kit's
 pfet_01v8 model stops at L = 20 um), a wider one gains nothing at the same
 VDS,sat, and a stacked one would break the 0.15 V VDS,sat of DR-7. The case
-stays on the pending list.
+went to the pending list, and the degeneration of 3.18 answers it (5.2).
+
+5.2 Drawn core
+--------------
+
+The shortest bench of each block ran once outside CI on the circuits of run
+73aa1f1, with the four core cells extracted, on a copy of the configuration
+that adds five crossing corners:
+
+- ff_hot_162: ff, 125 C, 1.62 V, low sheet resistance
+- ss_hot_162: ss, 125 C, 1.62 V, high sheet resistance
+- ss_low: ss, -40 C, 1.62 V, low sheet resistance
+- ff_high: ff, 125 C, 1.98 V, high sheet resistance
+- ff_cold: ff, -40 C, 1.98 V, low sheet resistance
+
+Slow and cold at 1.62 V is the locked corner ss_cold, whose figures are in
+run 73aa1f1. The command was ``signoff sim signoff/bandgap.toml top
+core_loop buffer_loop startup trim line load_step tc --corner CORNER
+--samples 0`` for each corner (ff_hot_162 ran with the rows' 30 samples for
+trim and tc, whose nominal figures are given), and ``signoff sim
+signoff/bandgap.toml mismatch --corner ff_cold --samples 30``. The tc
+bench sweeps -40 to 125 C itself, so its figure depends on the process,
+sheet and supply of the corner and not on its temperature: ss_hot_162
+repeats ss_cold, and ff_cold repeats ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_162
+     - ss_hot_162
+     - ss_low
+     - ff_high
+     - ff_cold
+   * - tc (ppm/C)
+     - 13.8
+     - 27.2
+     - 23.4
+     - 29.5
+     - 13.8
+   * - trim, code and trimmed VREF (V)
+     - 14 (bench tc); 1.1979 to 1.2023 over 30 samples
+     - 15, 1.1995
+     - 14, 1.2012
+     - 16, 1.2009
+     - 14, 1.1980
+   * - top, VREF at code 15 (V)
+     - 1.2023
+     - 1.1944
+     - 1.2010
+     - 1.1896
+     - 1.1986
+   * - top, supply current (uA)
+     - 180.9
+     - 134.9
+     - 96.8
+     - 143.5
+     - 109.7
+   * - top, test pin against vref and vbe (mV)
+     - 0.002, 0.0015
+     - 0.002, 0.0024
+     - 0.005, 0.0062
+     - 0.002, 0.001
+     - 0.003, 0.0012
+   * - line (mV)
+     - 0.190
+     - 0.013
+     - 0.122
+     - 0.108
+     - 0.011
+   * - core_loop, phase margin (deg)
+     - 61.8
+     - 74.1
+     - 79.2
+     - 85.9
+     - 79.7
+   * - buffer_loop, worst phase margin (deg)
+     - 67.4
+     - 80.4
+     - 66.2
+     - 83.3
+     - 70.6
+   * - load_step, slowest edge (us)
+     - 0.98
+     - 1.55
+     - 0.94
+     - 1.66
+     - 1.01
+   * - startup, 2 us and 1 ms ramps (us)
+     - 27.1, 3.9
+     - 37.3, 8.5
+     - 51.5, 4.9
+     - 31.7, 10.7
+     - 15.2, 5.5
+
+At ff_cold the mirror ratio sigma is 0.149 % and the amplifier offset sigma
+0.232 mV over 30 samples, both inside their budgets, so the pending case of
+5.1 is closed. Every binding limit holds at every crossing, and no block
+needed mending. Three figures are worth knowing:
+
+- At ff with high sheet resistance VREF at code 15 is 1.1967 V at 27 C
+  (bench trim), and bench top, which runs at the corner's 125 C, reads
+  1.1896 V, 10.5 mV under 1.200 V, because the TC is highest there
+  (29.5 ppm/C). The trim takes the part to code 16 and 1.2009 V; the 4.8 mV
+  window for the untrimmed VREF is a row at tt only.
+- The supply current is 180.9 uA at ff, 125 C, 1.62 V, just over the 180 uA
+  that the specification states at tt only.
+- The core phase margin falls to 61.8 deg at ff, 125 C, 1.62 V, the lowest
+  of all corners and crossings.
+
+
+6. Shares of the trimmed TC spread
+==================================
+
+Bench tc ran on 30 tt samples with the cells extracted, once with all the
+kit's mismatch and once with each source switched off in turn, on scratch
+copies whose benches/lib/macro_sim.tcl sets the source's mismatch
+parameters to zero after the header: PNP
+(sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is and _bf), MOSFET (sw_mm_vth0 of
+nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, and sw_mm_tox_lv) and
+resistor (sw_mm_sky130_fd_pr__res_high_po). The command was ``signoff sim
+signoff/bandgap.toml tc --corner tt --samples 30``; the samples keep their
+seeds, so each sample is the same part with one source removed. The row
+with all sources is row tc_mismatch at tt in run 73aa1f1. The nominal TC is
+14.3 ppm/C, and the excess is a sample's TC less that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in the run
+     - Least (ppm/C)
+     - Worst (ppm/C)
+     - Mean (ppm/C)
+     - Sigma (ppm/C)
+     - RMS excess (ppm/C)
+     - Excess variance removed
+   * - all sources
+     - 13.1
+     - 40.2
+     - 21.8
+     - 7.8
+     - 10.8
+     -
+   * - PNP off
+     - 13.2
+     - 24.3
+     - 15.9
+     - 3.0
+     - 3.4
+     - 90 %
+   * - MOSFET off
+     - 13.3
+     - 37.8
+     - 21.0
+     - 6.5
+     - 9.3
+     - 26 %
+   * - resistor off
+     - 12.7
+     - 43.0
+     - 21.7
+     - 7.8
+     - 10.7
+     - 2 %
+
+The shares do not add to 100 %, because the box method takes the spread of
+a bowed curve whose slope the sources move together. The PNP's own mismatch
+is most of the spread: the kit applies the IS mismatch of each unit to its
+xti too, which bends VBE over temperature in a way that the trim at 27 C
+cannot see. The MOSFET share (amplifier offset and mirror ratio, left as
+slope by the one-point trim) is about a quarter after the degeneration of
+3.18, and the matched resistor array adds almost nothing. The worst tt
+samples are those with a large PNP term: sample 22, the worst at 40.2,
+reads 16.7 without the PNP and 30.1 without the MOSFETs, and sample 11
+reads 38.7, 14.1 and 37.8. The two ss_cold samples over 50 ppm/C in run
+73aa1f1 were not decomposed. What
+is left to cut is the PNP term, by a larger unit array (the sigma of IS
+falls as the square root of the area) or by the curvature correction that
+the specification names as later work; both move the core's sizes and its
+layout, and neither was tried in this revision.
+
+7. Run times
+============
+
+The table gives the time of each bench in run 73aa1f1 (``make signoff`` on
+commit 73aa1f1, 8 cores, nothing else running). Run-seconds add the time of
+every run of the bench, each run taken from the first to the last file that
+it wrote in build/signoff/CONFIG/spec; wall is the span of the bench's runs.
+signoff/bandgap.toml took 1,107 s in its spec check and 30 s in its fault
+check, signoff/core.toml 23 s of DRC, 8 s of LVS and extraction, 139 s of
+spec and 6 s of faults, and the whole of ``make signoff`` 21.4 minutes (154
+CPU-minutes), under the 30-minute budget of DR-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Run-seconds
+     - Wall (s)
+   * - bandgap, tc
+     - 93
+     - 7,166
+     - 1,099
+   * - bandgap, trim
+     - 30
+     - 564
+     - 114
+   * - bandgap, startup
+     - 6
+     - 357
+     - 76
+   * - bandgap, mismatch
+     - 60
+     - 230
+     - 68
+   * - bandgap, buffer_loop
+     - 9
+     - 130
+     - 38
+   * - bandgap, load_step
+     - 6
+     - 81
+     - 23
+   * - bandgap, top
+     - 3
+     - 74
+     - 34
+   * - bandgap, line
+     - 3
+     - 59
+     - 26
+   * - bandgap, core_loop
+     - 3
+     - 31
+     - 18
+   * - bandgap, psrr
+     - 3
+     - 23
+     - 9
+   * - bandgap, noise
+     - 3
+     - 22
+     - 10
+   * - core, startup
+     - 6
+     - 446
+     - 134
+   * - core, tc
+     - 3
+     - 265
+     - 93
+   * - core, trim
+     - 3
+     - 95
+     - 37
+   * - core, core_loop
+     - 3
+     - 38
+     - 19
+
+The tc bench is 82 % of the run-seconds of signoff/bandgap.toml: each run is
+a trim search of nine operating points (about 25 s) and a sweep of 16
+temperatures (about 50 s). In the tt run's log every one of the 16 sweep
+points fails dynamic gmin stepping and 15 of them converge only by true gmin
+stepping. The 90
+samples of tc_mismatch are most of it, so a fourth corner or more samples
+would break the budget; a faster sweep is the lever if one is needed.

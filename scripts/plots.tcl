@@ -29,7 +29,7 @@ if {![file exists $waves]} {
 gnuplot "
 set terminal pngcairo size 720,420 font ',10'
 set output '[file join $target top_startup.png]'
-set title 'Supply ramp, vbe and then vref on the test pin (tt, 27 C, code 15, schematic)'
+set title 'Supply ramp, vbe and then vref on the test pin (tt, 27 C, code 15, core extracted)'
 set xlabel 'time (us)'
 set ylabel 'V'
 set key bottom right
@@ -75,7 +75,7 @@ close $channel
 gnuplot "
 set terminal pngcairo size 720,420 font ',10'
 set output '[file join $target vref_temperature.png]'
-set title 'VREF after the 27 C trim (tt, 1.8 V, schematic)'
+set title 'VREF after the 27 C trim (tt, 1.8 V, core extracted)'
 set xlabel 'temperature (C)'
 set ylabel 'VREF (V)'
 set format y '%.4f'

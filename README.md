@@ -15,7 +15,10 @@ junction's VBE on a test pin.
 
 The whole macro is on transistors in hand-written SPICE (spice/), except the
 trim ladder, whose regular netlist is typed out by scripts/trim_ladder.tcl.
-The core is not drawn yet, so every figure below comes from the schematic.
+The core (bandgap_core, core_amp, startup, trim_ladder) is drawn in Magic by
+one Tcl script a cell in layout/, and every figure below is taken with those
+four cells extracted from their layouts; the buffer and the test mux are not
+drawn yet and run from their schematics.
 
 ## 1 Block diagram
 
@@ -43,54 +46,69 @@ The diagram shows the signal path and the blocks of spice/.
                         vss            vss
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| bandgap | spice/bandgap.spice | Top level |
-| bandgap_core | spice/bandgap_core.spice | Q1, Q2 (8 units), R1, R2b, MP1, MP2 and the bias legs |
-| core_amp | spice/core_amp.spice | Two-stage Miller amplifier, lvt input pair in its own well |
-| startup | spice/startup.spice | Level-sensitive start-up on pgate |
-| trim_ladder | spice/trim_ladder.spice | R2 with 32 taps, transmission-gate tree and tap filter |
-| vref_buffer | spice/vref_buffer.spice | Unity-gain buffer, cascoded NMOS input, class-AB output |
-| test_mux | spice/test_mux.spice | Transmission gates from vref or vbe to the test pin |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| bandgap | spice/bandgap.spice | | Top level |
+| bandgap_core | spice/bandgap_core.spice | layout/bandgap_core.tcl | Q1 at the centre of a 3 by 3 array with the 8 Q2 units, MP1 and MP2 with their matched source resistors, and the bias legs |
+| core_amp | spice/core_amp.spice | layout/core_amp.tcl | Two-stage Miller amplifier, common-centroid lvt input pair in one well tied to the tail |
+| startup | spice/startup.spice | layout/startup.tcl | Level-sensitive start-up on pgate |
+| trim_ladder | spice/trim_ladder.spice | layout/trim_ladder.tcl | R1, R2b and R2 with 32 taps in one interdigitated array, transmission-gate tree and tap filter |
+| vref_buffer | spice/vref_buffer.spice | not drawn | Unity-gain buffer, cascoded NMOS input, class-AB output |
+| test_mux | spice/test_mux.spice | not drawn | Transmission gates from vref or vbe to the test pin |
 
 ## 2 Results
 
-Every figure below comes from the schematic, in one sign-off run: `.ci/run`
-on a clean clone of commit f8a18c1 with an empty HOME, which ran `signoff
-run signoff/bandgap.toml` to SIGNOFF OPEN in 8.5 minutes on 8 cores. Each
-figure is the worst over the three locked corners (tt at 1.8 V and 27 C; ss at
-1.62 V, -40 C and high sheet resistance; ff at 1.98 V, 125 C and low sheet
-resistance) unless the row names fewer. Mismatch rows use 30 fixed-seed
-samples. The table lists every row of the run.
+Every figure below comes from one run, named run 73aa1f1: `make signoff` on
+commit 73aa1f1, which ran `signoff run` on both configurations in 21.4
+minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS, and
+signoff/bandgap.toml SIGNOFF OPEN with only rows of signoff/pending failing.
+The Source column says what was simulated: "extracted" rows run the four
+core cells as Magic extracts them from build/layout, with the buffer and the
+mux from their schematics (signoff marks such rows "on the schematic",
+because two cells have no layout, although its tc figures equal those of
+signoff/core.toml to the last digit). Each figure is the worst over the
+three locked corners (tt at 1.8 V and 27 C; ss at 1.62 V, -40 C and high
+sheet resistance; ff at 1.98 V, 125 C and low sheet resistance) unless the
+row names fewer. Mismatch rows use 30 fixed-seed samples a corner.
 
-| Row | Limit | Worst (corner) | Range | Status |
-|---|---|---|---|---|
-| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 26.7 ppm/C (ss_cold) | 13.5 to 26.7 | met |
-| TC at typical (stretch) | at most 25 ppm/C | 13.5 ppm/C (tt) |  | met |
-| TC over 30 mismatch samples at tt and ff_hot (stretch, own row) | at most 50 ppm/C | 53.7 ppm/C (ff_hot, one sample) | 10.2 to 53.7 | missed |
-| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.1875 V | 1.1875 to 1.2106 | met |
-| VREF at 27 C after the trim, 30 mismatch samples at tt | 1.1952 to 1.2048 V | 1.1980 V | 1.1980 to 1.2019 | met |
-| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.30 mV (tt) |  | met |
-| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2029 V (ff_hot) | 1.1979 to 1.2029 | met |
-| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.075 mV (ff_hot) | 0.005 to 0.075 | met |
-| Buffer phase margin, 10, 33 and 100 pF | at least 50 deg | 67.6 deg (ff_hot, 100 pF) | 67.6 to 114.4 | met |
-| Core loop phase margin | at least 50 deg | 63.8 deg (ff_hot) | 63.8 to 83.4 | met |
-| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.55 us (ss_cold, 10 pF) | 0.94 to 1.55 | met |
-| Output noise at 10 kHz | at most 1 uV/rtHz | 0.58 uV/rtHz (ff_hot) | 0.47 to 0.58 | met |
-| Supply current at tt | at most 180 uA | 112 uA |  | met |
-| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | -2.0 dB (ff_hot) | -2.0 to -0.8 | missed |
-| Start-up, 2 us and 1 ms supply ramps | at most 100 us | 65 us (ss_cold, 2 us ramp) | 5.8 to 65 | met |
-| Test pin against VREF | at most 0.5 mV | 0.005 mV (ss_cold) |  | met |
-| Test pin against VBE, after vbe onto a discharged pin | at most 0.5 mV | 0.006 mV (ss_cold) |  | met |
-| Mirror ratio sigma, 30 samples at tt (own row) | at most 0.22 % | 0.199 % |  | met |
-| Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.224 mV |  | met |
-| Model against transistors | at most 2 mV |  |  | not built |
-| Test-access register bench, reset test, slack and routing | no failure, no slack below 0 |  |  | not built |
+| Row | Limit | Worst (corner) | Range | Source | Status |
+|---|---|---|---|---|---|
+| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 27.2 ppm/C (ss_cold) | 13.8 to 27.2 | extracted | met |
+| TC at typical (stretch) | at most 25 ppm/C | 14.3 ppm/C (tt) |  | extracted | met |
+| TC over 30 mismatch samples at tt, ss_cold and ff_hot (stretch, own row) | at most 50 ppm/C | 53.0 ppm/C (ss_cold sample 11) | 12.2 to 53.0 | extracted | missed (2 of 90) |
+| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.2100 V | 1.1915 to 1.2100 | extracted | met |
+| VREF at 27 C after the trim, 30 mismatch samples at tt | 1.1952 to 1.2048 V | 1.1979 V | 1.1979 to 1.2021 | extracted | met |
+| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.34 mV (tt) |  | extracted | met |
+| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2024 V (ff_hot) | 1.1980 to 1.2024 | extracted | met |
+| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.19 mV (ff_hot) | 0.010 to 0.19 | extracted | met |
+| Buffer phase margin, 10, 33 and 100 pF | at least 50 deg | 68.7 deg (ff_hot, 100 pF) | 68.7 to 113.4 | extracted | met |
+| Core loop phase margin | at least 50 deg | 75.7 deg (ff_hot) | 75.7 to 88.5 | extracted | met |
+| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.61 us (ss_cold, 10 pF) | 0.97 to 1.61 | extracted | met |
+| Output noise at 10 kHz | at most 1 uV/rtHz | 0.45 uV/rtHz (ff_hot) | 0.36 to 0.45 | extracted | met |
+| Supply current at tt | at most 180 uA | 117.8 uA |  | extracted | met |
+| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | 3.8 dB (ff_hot) | 3.8 to 6.5 | extracted | missed |
+| Start-up, 2 us and 1 ms supply ramps | at most 100 us | 69.3 us (ss_cold, 2 us ramp) | 5.0 to 69.3 | extracted | met |
+| Test pin against VREF | at most 0.5 mV | 0.005 mV (ss_cold) |  | extracted | met |
+| Test pin against VBE, after vbe onto a discharged pin | at most 0.5 mV | 0.006 mV (ss_cold) |  | extracted | met |
+| Mirror ratio sigma, 30 samples at tt and ss_cold (own row) | at most 0.22 % | 0.149 % (ss_cold) | 0.127 to 0.149 | extracted | met |
+| Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.228 mV |  | extracted | met |
+| Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 27.2 ppm/C, 75.7 deg, 69.3 us, 1.1980 V | | extracted | met |
+| Drawn core: DRC in Magic and KLayout, LVS in netgen, 4 cells | zero errors, match | 0 errors, 4 matches | | layout | met |
+| Model against transistors | at most 2 mV |  |  |  | not built |
+| Test-access register bench, reset test, slack and routing | no failure, no slack below 0 |  |  |  | not built |
+
+The planted faults are caught in the same run: swapped core amplifier inputs
+(row function_typical) and one Q2 unit strapped to node a in the layout (LVS
+of bandgap_core). The areas of the drawn cells are 31,157 um^2
+(bandgap_core), 22,702 um^2 (core_amp), 867 um^2 (startup) and 10,371 um^2
+(trim_ladder).
 
 The main curves of `make sim` at tt are in doc/plots: the supply ramp with
 both mux states (top_startup.png) and VREF after the trim against temperature
-(vref_temperature.png). The zero-TC voltages of the core at the three
-resistor corners are in doc/design_notes.rst.
+(vref_temperature.png), with the cells extracted. `make layout_plots` draws
+the four cells (layout_CELL.png). The zero-TC voltages of the core at the
+three resistor corners, the failures met, the mismatch decomposition, the
+crossings and the run times are in doc/design_notes.rst.
 
 ## 3 Ports
 
@@ -114,8 +132,10 @@ reason.
 
 | Command | What it does |
 |---|---|
-| `make check` | The test command, which `.ci/run` calls: the project's own tests, `signoff run` on every configuration in signoff/, then the open items |
-| `make sim` | Main job at typical: the macro from a supply ramp with both mux states, VREF against temperature, and the plots in doc/plots (needs gnuplot) |
+| `make check` | The test command, which `.ci/run` calls: the project's own tests, the layout, `signoff run` on every configuration in signoff/, then the open items |
+| `make sim` | Main job at typical: the macro from a supply ramp with both mux states, VREF against temperature, and the plots in doc/plots; installs gnuplot-nox through apt when gnuplot is missing |
+| `make layout` | Draws the four core cells with Magic (`magic -dnull -noconsole`) from layout/CELL.tcl into build/layout/CELL.gds |
+| `make layout_plots` | Renders each built cell to doc/plots/layout_CELL.png with KLayout's Python module ($PYTHON_EXE) |
 | `make zerotc` | Zero-TC voltage at tt, ss with high sheet and ff with low sheet |
 | `make netlists` | Types out spice/trim_ladder.spice again |
 
