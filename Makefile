@@ -65,7 +65,7 @@ layout: $(CELLS:%=build/layout/%.gds)
 layout_plots: layout
 	$(PYTHON) scripts/layout_plots.py build/layout $(PLOTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || \

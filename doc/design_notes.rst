@@ -100,7 +100,8 @@ of that commit, the first cut, all on the schematic. "Run 73aa1f1" is
 configurations, every row of signoff/bandgap.toml with the four core cells
 extracted from build/layout and the buffer and mux from their schematics.
 "Scratch copy" means a copy of the project outside the repository, changed
-as the section says and run with the project's benches; its changes were not
+as the section says and run with the project's benches on the schematic
+unless the section says the cells were extracted; its changes were not
 taken unless the section says so.
 
 3.1 Test mux gate on vbe
@@ -392,7 +393,11 @@ the pull-down on until the core current is further on its way. The start-up
 at ss_cold is 63.5 us on the schematic (bench startup, ss_cold) and 69.3 us
 with the cells extracted (run 73aa1f1), the core phase margin 75.7 to
 88.5 deg, and the amplifier offset sigma 0.228 mV at tt. The supply current
-at tt rose from 112 to 117.8 uA.
+at tt rose from 112 to 117.8 uA. Halving the sense doubles the trip point,
+from the 8 to 30 % of the branch current found in 3.7 to about 16 to 60 %;
+at the working point the flag reads under 8 mV at the three locked corners
+(run 73aa1f1) and at the five crossings of section 5.2 (operating points
+printed by bench load_step), so the pull-down stays off.
 
 3.20 Operating points from the transient fallback
 -------------------------------------------------

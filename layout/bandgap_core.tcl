@@ -48,10 +48,7 @@ set emitter_net {
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
@@ -63,16 +60,6 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc hwire {layer x0 x1 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
 }
 
 # Place a generated device with its bounding box centred on (x, y).

@@ -19,8 +19,9 @@ xmnm   flag  sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * Threshold
 * ------------------------------------------------------------------------------
 
-* A minimum-width PMOS stack with its gates on vss sets the trip point at 8 to
-* 30 % of the branch current over the corners. flag is high below it.
+* A minimum-width PMOS stack with its gates on vss sets the trip point at
+* about 16 to 60 % of the branch current over the corners, twice the share
+* that a sense of twice the width gave. flag is high below it.
 * weak pull-up, ten W/L 0.42/20 in series
 xmpw_1  flag  vss w1    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpw_2  w1    vss w2    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -16,7 +16,8 @@ junction's VBE on a test pin.
 The whole macro is on transistors in hand-written SPICE (spice/), except the
 trim ladder, whose regular netlist is typed out by scripts/trim_ladder.tcl.
 The core (bandgap_core, core_amp, startup, trim_ladder) is drawn in Magic by
-one Tcl script a cell in layout/, and every figure below is taken with those
+one Tcl script a cell in layout/ (the first three share the rectangles, wires
+and via stacks of layout/draw.tcl), and every figure below is taken with those
 four cells extracted from their layouts; the buffer and the test mux are not
 drawn yet and run from their schematics.
 
