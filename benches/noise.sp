@@ -43,6 +43,11 @@ noise v(vref) vsup lin 1 10k 10k
 setplot noise1
 let vn_10k_uv = 1e6*onoise_spectrum
 echo "vn_10k_uv = $&vn_10k_uv"
+
+* spectrum for the datasheet, in noise2 because one point makes no integral
+noise v(vref) vsup dec 10 10 10meg
+setplot noise2
+wrdata noise_curve.txt onoise_spectrum
 .endc
 
 .end

@@ -53,6 +53,9 @@ meas ac psrr_buffer_100k_db find buffer_db at=100k
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_vtap_100k_db = $&psrr_vtap_100k_db"
 echo "psrr_buffer_100k_db = $&psrr_buffer_100k_db"
+
+* curve for the datasheet
+wrdata psrr_curve.txt rejection_db
 .endc
 
 .end

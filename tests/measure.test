@@ -1,47 +1,10 @@
 # ------------------------------------------------------------------------------
-# measure.test   Trim code, box TC and log parsing
+# measure.test   Box TC and log parsing
 # ------------------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
-
-# ------------------------------------------------------------------------------
-# Trim code
-# ------------------------------------------------------------------------------
-
-test trim_code-nominal {a part on target keeps code 15} -body {
-    measure::trim_code 1.2 0.773
-} -result 15
-
-# A part 3 steps low: step = (1.1877 - 0.773) * 0.00991 = 4.110 mV
-test trim_code-low {a low part moves up by the computed steps} -body {
-    measure::trim_code 1.1877 0.773
-} -result 18
-
-test trim_code-high {a high part moves down} -body {
-    measure::trim_code 1.2212 0.773
-} -result 10
-
-test trim_code-range-top {code clamps at the last tap} -body {
-    measure::trim_code 1.10 0.773
-} -result 31
-
-test trim_code-range-bottom {code clamps at tap 0} -body {
-    measure::trim_code 1.33 0.773
-} -result 0
-
-test trim_code-swapped {swapped readings are refused} -body {
-    measure::trim_code 0.773 1.2
-} -returnCodes error -match glob -result {readings out of range*}
-
-test trim_code-garbled {a garbled reading is refused} -body {
-    measure::trim_code 1.2O 0.773
-} -returnCodes error -match glob -result {vref is not a number*}
-
-test trim_code-empty {a missing reading is refused} -body {
-    measure::trim_code "" 0.773
-} -returnCodes error -match glob -result {vref is not a number*}
 
 # ------------------------------------------------------------------------------
 # Box TC

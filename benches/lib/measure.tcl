@@ -1,16 +1,11 @@
 # ------------------------------------------------------------------------------
-# measure.tcl   Trim code and temperature coefficient arithmetic
+# measure.tcl   Simulator readings and temperature coefficient
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export trim_code box_tc readings
-
-    # ladder step over the code-15 resistance below the tap
-    variable step_fraction 0.00991
-    variable nominal_code  15
-    variable last_code     31
+    namespace export box_tc readings
 }
 
 # ------------------------------------------------------------------------------
@@ -52,29 +47,6 @@ proc measure::require_number {name value} {
     if {![string is double -strict $value]} {
         error "$name is not a number: '$value'"
     }
-}
-
-# ------------------------------------------------------------------------------
-# Trim code from the test-pin readings at the nominal code
-# ------------------------------------------------------------------------------
-
-# VREF at code k is VBE + P * (1 + (k - 15) * f), with P = VREF - VBE read at
-# code 15, so the code that lands nearest the target follows directly.
-proc measure::trim_code {vref vbe {target 1.2}} {
-    variable step_fraction
-    variable nominal_code
-    variable last_code
-    require_number vref $vref
-    require_number vbe $vbe
-    require_number target $target
-
-    set ptat [expr {$vref - $vbe}]
-    if {$vbe < 0.3 || $vbe > 1.0 || $ptat < 0.2} {
-        error "readings out of range (vref $vref V, vbe $vbe V)"
-    }
-    set steps [expr {($target - $vref) / ($ptat * $step_fraction)}]
-    set code [expr {$nominal_code + int(round($steps))}]
-    return [expr {max(0, min($last_code, $code))}]
 }
 
 # ------------------------------------------------------------------------------

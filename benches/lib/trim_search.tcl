@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] macro_sim.tcl]
+source [file join [file dirname [info script]] .. .. tcl trim.tcl]
 
 namespace eval trim_search {}
 
@@ -11,7 +12,7 @@ namespace eval trim_search {}
 # VREF and VBE are read at the test pin at code 15, a code is computed from
 # them, and the neighbouring codes are simulated to choose the nearest.
 proc trim_search::run {} {
-    set nominal $measure::nominal_code
+    set nominal $trim::nominal_code
     set control "[macro::op_point mission $nominal 0 0 27]\n"
     append control [macro::op_point pin_vref $nominal 1 0 27] \n
     append control [macro::op_point pin_vbe $nominal 1 1 27]
@@ -20,12 +21,12 @@ proc trim_search::run {} {
 
     set vref_pin [dict get $first pin_vref test]
     set vbe_pin  [dict get $first pin_vbe test]
-    set guess [measure::trim_code $vref_pin $vbe_pin]
+    set guess [trim::code $vref_pin $vbe_pin]
 
     set control ""
     set candidates {}
     foreach code [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
-        if {$code < 0 || $code > $measure::last_code} {
+        if {$code < 0 || $code > $trim::last_code} {
             continue
         }
         lappend candidates $code

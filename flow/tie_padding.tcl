@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# tie_padding.tcl   Free sites beside tie cells
+# ------------------------------------------------------------------------------
+
+# A conb_1 beside some cells breaks npc.2 in the GDS, so every legalisation
+# keeps one site clear on each side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
