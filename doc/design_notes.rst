@@ -440,6 +440,55 @@ by changing the tables at the head of each script. These were met on the way
   spice/bandgap.spice (signoff: ERROR in the faults check). It was typed out
   again against the new file.
 
+3.22 Model fit at the trim temperature
+-------------------------------------
+
+The first fit of the real-number model took VBE and the ladder drop by least
+squares over -40, 27, 85 and 125 C, three coefficients each. Bench model (tt,
+cells extracted) then agreed with the transistors within 0.42 mV at the six
+check points, but the model sat 0.3 mV below the transistors at 27 C, where
+the part is trimmed. At ff_hot the trim procedure on the model's pin readings
+chose code 15 where the tc bench on transistors chose 14, because the reading
+lay 0.54 steps from the target. The VBE and PTAT terms now take their 27 C
+values from the readings at 27 C, and only the drift terms are fitted over the
+other three temperatures. The model then chose code 14 at ff_hot, as the
+transistors do, with 0.36 to 0.43 mV of disagreement at the three corners.
+
+3.23 Icarus and the model
+-------------------------
+
+Icarus 13 refused an unpacked array of real parameters for the 32 tap shares,
+so the model reads its parameters from a file. A ``case`` on the parameter
+name compiled but stopped at run time with an operand width error, and was
+replaced by an ``if`` chain. ``$isunknown`` on a concatenation of the trim
+code and the mux bits returned 1 for known values, so it is applied to each
+input. Debian's Icarus 12 in /usr/bin cannot parse ``continue``, and CI checks
+that the Icarus on PATH is version 13 or later.
+
+3.24 Register outputs through the operating point
+-------------------------------------------------
+
+In bench test_mode the d_cosim instance holds every output at 0 through the
+operating point and starts Icarus only at the first time step. The operating
+point therefore saw code 0 with the mux off, and VREF moved by 64 mV after
+the start of the transient (scratch run of the bench, tt). The wrapper
+tb/test_access_cosim.sv now carries trim3 to trim0 inverted, and the bench's
+bridges invert them back, so the operating point sees code 15, the code of a
+blank fuse bank after reset. d_cosim also runs once in an ngspice session, so
+the bench has a single transient and no operating point of its own.
+
+3.25 Known trim readings
+------------------------
+
+tests/trim.test types in the test-pin readings of the 30 tt samples of the
+trim bench and of the three corner runs of the tc bench (run 73aa1f1), with
+the code that the bench chose after simulating the neighbouring codes. The
+procedure returns the same code for 31 of the 33 parts. Samples 4 and 13 are
+near ties: codes 13 and 14 of sample 4 land 2.09 mV low and 2.15 mV high, and
+code 15 of sample 13 lies 2.12 mV low against a half step of 2.12 mV. Both
+cases stay in the file and are listed in tests/misses; both codes of each
+pair lie inside the 4.8 mV trimmed window.
+
 4. Headroom at ss, -40 C, 1.62 V
 ================================
 
