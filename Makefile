@@ -20,7 +20,7 @@ all: sim
 # and the curves of the datasheet
 # ------------------------------------------------------------------------------
 
-sim: tools layout
+sim: tools layout_plots
 	signoff sim $(MAIN) top --corner tt
 	signoff sim $(MAIN) tc --samples 0
 	signoff sim $(MAIN) psrr --corner tt

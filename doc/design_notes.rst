@@ -441,7 +441,7 @@ by changing the tables at the head of each script. These were met on the way
   again against the new file.
 
 3.22 Model fit at the trim temperature
--------------------------------------
+--------------------------------------
 
 The first fit of the real-number model took VBE and the ladder drop by least
 squares over -40, 27, 85 and 125 C, three coefficients each. Bench model (tt,
@@ -785,6 +785,14 @@ signoff/bandgap.toml took 1,107 s in its spec check and 30 s in its fault
 check, signoff/core.toml 23 s of DRC, 8 s of LVS and extraction, 139 s of
 spec and 6 s of faults, and the whole of ``make signoff`` 21.4 minutes (154
 CPU-minutes), under the 30-minute budget of DR-21.
+
+Run 68e8199 (``.ci/run`` on a clean clone of commit 68e8199, empty HOME, 8
+cores) took 1,197 s in all. signoff/bandgap.toml spent 1,021 s in its spec
+check and 64 s on its three faults, signoff/core.toml 17 s of DRC, 7 s of LVS
+and extraction, 102 s of spec and 5 s of faults. The benches added with the
+model and the register took, by the same count: model 91 run-seconds over
+its three corners, test_mode 31, flow 62 and logic under 1. The table below
+is run 73aa1f1.
 
 .. list-table::
    :header-rows: 1

@@ -67,14 +67,14 @@ present circuits.
      - moderate
      - The fuse word is the code XOR 01111, so a blank bank gives code 15.
      - logic bench case with fuse_trim = 0
-     - not built
+     - run: met
    * - DR-6
      - With code 16 nominal a part at the low untrimmed limit cannot reach
        1.1952 V.
      - moderate
      - Code 15 nominal and a step of 64/15 mV, giving -64 to +68 mV.
      - vref_trimmed over 30 samples; trim procedure cases at both limits
-     - run: met; procedure not built
+     - run: met
    * - DR-7
      - The ladder top rises about 0.4 mV/K, so MP1 and MP2 run short of
        headroom hot at 1.62 V.
@@ -183,7 +183,7 @@ present circuits.
      - minor
      - Per-bench times of one whole run recorded; the sum kept under 30 min.
      - the time of ``make signoff`` and of ``.ci/run``
-     - run: 21.4 min
+     - run: 20.0 min
 
 2. Runs behind the status
 =========================
@@ -192,7 +192,9 @@ Each status above comes from the runs listed here. Run f8a18c1 is
 ``.ci/run`` on a clean clone of the first cut, on the schematic. Run 73aa1f1
 is ``make signoff`` on commit 73aa1f1: both configurations, with the four
 core cells extracted from their layouts in every row and the buffer and the
-mux from their schematics. The runs of the core alone are the core block
+mux from their schematics. Run 68e8199 is ``.ci/run`` on a clean clone of
+commit 68e8199 with an empty HOME, the same circuits with the model, the
+register and the trim procedure added. The runs of the core alone are the core block
 bench of the design notes, and the scratch runs are named in the design
 notes with their sections.
 
@@ -220,10 +222,17 @@ notes with their sections.
      - Rows buffer_phase_margin (at least 64 deg), load_step and function met
        at ss_cold.
    * - DR-5
-     - Not built: the test-access register comes later.
+     - Row logic_bench in run 68e8199: the Icarus bench of the register
+       checks a blank fuse bank (fuse_trim = 00000) against code 15 after
+       reset and after a reset in the middle of a shift, with no failure.
+       Bench test_mode starts from a blank bank and returns VREF to its code
+       15 value after the reset (row test_mode_mission). The planted fault
+       tests/faults/fuse_key.patch (key 01110) is caught by logic_bench.
    * - DR-6
-     - Row vref_trimmed: 1.1980 to 1.2019 V over 30 samples. The trim
-       procedure and its cases at both untrimmed limits are not built.
+     - Row vref_trimmed in run 68e8199: 1.1979 to 1.2021 V over 30 samples.
+       tests/trim.test: parts at 1.140 and 1.260 V (VBE 0.7695 V) get codes
+       that land within 0.4 % by the ladder's own tap shares at tt; the low
+       part needs code 31.
    * - DR-7
      - Operating points of the core alone with a stand-in ladder at ff and
        125 C (1.98 and 1.62 V) and at ss, 125 C, 1.62 V: MP1 keeps 0.315 V of
@@ -287,4 +296,6 @@ notes with their sections.
        vtap 3.9 to 5.9 dB against 44 dB.
    * - DR-21
      - Run 73aa1f1 took 21.4 minutes on 8 cores for both configurations; the
-       per-bench times are in design notes section 7.
+       per-bench times are in design notes section 7. Run 68e8199, with the
+       model, logic, flow and test_mode benches and two more faults, took
+       20.0 minutes for the whole of ``.ci/run``.

@@ -11,7 +11,11 @@ amplifier forces two pnp_05v5 branches at current-density ratio 8 to one
 potential, so that a PTAT current through res_high_po adds to a VBE. A 5-bit
 tap of the PTAT resistor sets the gain after one trim at 27 C, a class-AB
 buffer drives VREF, and a transmission-gate mux puts VREF or the unit
-junction's VBE on a test pin.
+junction's VBE on a test pin. A test-access register in SystemVerilog sets
+the mux and the code from a tester's serial word or from a fuse bank, a Tcl
+procedure turns two test-pin readings into the trim code, and a real-number
+model in SystemVerilog follows VREF over temperature, supply, code and mux
+state. The datasheet is doc/datasheet.rst.
 
 The whole macro is on transistors in hand-written SPICE (spice/), except the
 trim ladder, whose regular netlist is typed out by scripts/trim_ladder.tcl.
@@ -56,21 +60,27 @@ The diagram shows the signal path and the blocks of spice/.
 | trim_ladder | spice/trim_ladder.spice | layout/trim_ladder.tcl | R1, R2b and R2 with 32 taps in one interdigitated array, transmission-gate tree and tap filter |
 | vref_buffer | spice/vref_buffer.spice | not drawn | Unity-gain buffer, cascoded NMOS input, class-AB output |
 | test_mux | spice/test_mux.spice | not drawn | Transmission gates from vref or vbe to the test pin |
+| test_access | rtl/test_access.sv | flow/ (sky130hd) | Test-access register: 8-bit mode word, fuse word XOR 01111, reset into mission mode |
+| bandgap_model | model/bandgap_model.sv | | Real-number model, parameters fitted by benches/model.tcl |
 
 ## 2 Results
 
-Every figure below comes from one run, named run 73aa1f1: `make signoff` on
-commit 73aa1f1, which ran `signoff run` on both configurations in 21.4
-minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS, and
-signoff/bandgap.toml SIGNOFF OPEN with only rows of signoff/pending failing.
-The Source column says what was simulated: "extracted" rows run the four
-core cells as Magic extracts them from build/layout, with the buffer and the
-mux from their schematics (signoff marks such rows "on the schematic",
+Every figure below comes from one run, named run 68e8199: `.ci/run` on a
+clean clone of commit 68e8199 with an empty HOME, which ran `signoff run` on
+both configurations in 20.0 minutes on 8 cores. Both signoff/core.toml and
+signoff/bandgap.toml ended SIGNOFF PASS; the two missed rows below are
+stretch rows, which gate nothing and stay in signoff/pending with their
+records. The Source column says what was simulated: "extracted" rows run the
+four core cells as Magic extracts them from build/layout, with the buffer and
+the mux from their schematics (signoff marks such rows "on the schematic",
 because two cells have no layout, although its tc figures equal those of
-signoff/core.toml to the last digit). Each figure is the worst over the
-three locked corners (tt at 1.8 V and 27 C; ss at 1.62 V, -40 C and high
-sheet resistance; ff at 1.98 V, 125 C and low sheet resistance) unless the
-row names fewer. Mismatch rows use 30 fixed-seed samples a corner.
+signoff/core.toml to the last digit). "Model" rows come from the real-number
+model fitted at that corner, and "logic" rows from the register in Icarus or
+through the OpenROAD flow. Each figure is the worst over the three locked
+corners (tt at 1.8 V and 27 C; ss at 1.62 V, -40 C and high sheet
+resistance; ff at 1.98 V, 125 C and low sheet resistance) unless the row
+names fewer. Mismatch rows use 30 fixed-seed samples a corner. The datasheet
+gives the typical value of each row beside its worst.
 
 | Row | Limit | Worst (corner) | Range | Source | Status |
 |---|---|---|---|---|---|
@@ -95,21 +105,33 @@ row names fewer. Mismatch rows use 30 fixed-seed samples a corner.
 | Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.228 mV |  | extracted | met |
 | Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 27.2 ppm/C, 75.7 deg, 69.3 us, 1.1980 V | | extracted | met |
 | Drawn core: DRC in Magic and KLayout, LVS in netgen, 4 cells | zero errors, match | 0 errors, 4 matches | | layout | met |
-| Model against transistors | at most 2 mV |  |  |  | not built |
-| Test-access register bench, reset test, slack and routing | no failure, no slack below 0 |  |  |  | not built |
+| Test pin against VREF and VBE, mux set by the register in d_cosim (own rows) | at most 0.5 mV | 0.006 mV (ss_cold, VBE) | 0.0010 to 0.0063 | extracted and logic | met |
+| VREF after the reset into mission mode (own row) | at most 0.5 mV | 0.002 mV (ff_hot) | | extracted and logic | met |
+| Model against transistors, VREF at six points not fitted | at most 2 mV | 0.43 mV (ss_cold) | 0.36 to 0.43 | model | met |
+| Model against transistors, test pin (own row) | at most 2 mV | 0.33 mV (ss_cold) | 0.32 to 0.33 | model | met |
+| Trim step at 27 C over all 32 codes (own rows) | 3.77 to 4.77 mV | 4.24 mV (ss_cold), 4.31 mV (ff_hot) | 4.24 to 4.31 | model | met |
+| Trim transfer monotonic (own row) | every step positive | yes | | model | met |
+| TC after the trim, from the model (own row) | at most 50 ppm/C | 31.4 ppm/C (ss_cold) | 12.7 to 31.4 | model | met |
+| Register bench failures, unknown outputs after reset | 0 | 0 and 0 | | logic | met |
+| Register setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 10.87 ns, 0.15 ns | | logic | met |
+| Register routing violations | 0 | 0 | | logic | met |
 
 The planted faults are caught in the same run: swapped core amplifier inputs
-(row function_typical) and one Q2 unit strapped to node a in the layout (LVS
-of bandgap_core). The areas of the drawn cells are 31,157 um^2
-(bandgap_core), 22,702 um^2 (core_amp), 867 um^2 (startup) and 10,371 um^2
-(trim_ladder).
+(row function_typical), one Q2 unit strapped to node a in the layout (LVS of
+bandgap_core), step 16 of the ladder at half its length in the schematic and
+the layout alike (row trim_step_smallest, 2.79 mV), and the fuse key of the
+register off by one bit (row logic_bench, 832 failed checks). The areas of the
+drawn cells are 31,157 um^2 (bandgap_core), 22,702 um^2 (core_amp), 867 um^2
+(startup) and 10,371 um^2 (trim_ladder).
 
-The main curves of `make sim` at tt are in doc/plots: the supply ramp with
-both mux states (top_startup.png) and VREF after the trim against temperature
-(vref_temperature.png), with the cells extracted. `make layout_plots` draws
-the four cells (layout_CELL.png). The zero-TC voltages of the core at the
-three resistor corners, the failures met, the mismatch decomposition, the
-crossings and the run times are in doc/design_notes.rst.
+The main curves of `make sim` are in doc/plots: the supply ramp with both mux
+states (top_startup.png), VREF after the trim against temperature at the
+three corners (vref_temperature.png), supply rejection (psrr.png), output
+noise (noise.png) and the model's trim transfer (trim_transfer.png), with the
+cells extracted. `make layout_plots` draws the four cells (layout_CELL.png).
+The zero-TC voltages of the core at the three resistor corners, the failures
+met, the mismatch decomposition, the crossings and the run times are in
+doc/design_notes.rst.
 
 ## 3 Ports
 
@@ -134,13 +156,19 @@ reason.
 | Command | What it does |
 |---|---|
 | `make check` | The test command, which `.ci/run` calls: the project's own tests, the layout, `signoff run` on every configuration in signoff/, then the open items |
-| `make sim` | Main job at typical: the macro from a supply ramp with both mux states, VREF against temperature, and the plots in doc/plots; installs gnuplot-nox through apt when gnuplot is missing |
+| `make sim` | Main job at typical: the macro from a supply ramp with both mux states, VREF against temperature (also at the two other corners), supply rejection, noise and the model, and the plots in doc/plots with the layout pictures; installs gnuplot-nox through apt when gnuplot is missing |
 | `make layout` | Draws the four core cells with Magic (`magic -dnull -noconsole`) from layout/CELL.tcl into build/layout/CELL.gds |
 | `make layout_plots` | Renders each built cell to doc/plots/layout_CELL.png with KLayout's Python module ($PYTHON_EXE) |
 | `make zerotc` | Zero-TC voltage at tt, ss with high sheet and ff with low sheet |
 | `make netlists` | Types out spice/trim_ladder.spice again |
+| `make logic` | Compiles the test-access register for the d_cosim bench into build/logic |
+| `make params` | Fits the model at tt and keeps its parameters in tests/cases/bandgap_tt.params, which the logic bench and the trim tests read |
 
 The benches are plain ngspice decks in benches/, and the trim and tc benches
-are Tcl commands that trim the macro at 27 C as a tester does. The design
+are Tcl commands that trim the macro at 27 C as a tester does, through the
+trim procedure of tcl/trim.tcl. benches/model.tcl fits and checks the model,
+benches/logic.tcl runs the register's Icarus benches in tb/, benches/flow.tcl
+takes the register through the OpenROAD flow for sky130hd with flow/, and
+benches/test_mode.sp runs the whole macro with the register in d_cosim. The design
 review table is doc/design_review.rst, and the failures met on the way, with
 their causes and fixes, are in doc/design_notes.rst.
