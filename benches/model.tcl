@@ -38,19 +38,9 @@ set checks [list \
 # Transistor runs
 # ------------------------------------------------------------------------------
 
-proc tap_net {code} {
-    return [macro::tap_net $code]
-}
-
-# one operating point as one reading line, the ladder top included
+# one operating point at a supply, as one reading line
 proc point {tag code enable select temp supply} {
-    set lines [list "alterparam vdd=$supply" [macro::state $code $enable $select $temp] \
-                   [macro::solve $code $temp]]
-    lappend lines "let reading_x1 = v(xdut.x1)"
-    lappend lines [macro::reading tag $tag $code]
-    set last [lindex $lines end]
-    lset lines end [string map {{ tap=} { x1=$&reading_x1 tap=}} $last]
-    return [join $lines \n]
+    return "alterparam vdd=$supply\n[macro::op_point $tag $code $enable $select $temp]"
 }
 
 # every ladder tap at the present point, as one reading line
@@ -58,7 +48,7 @@ proc taps_line {} {
     set lines {}
     set fields {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend lines "let ladder_$code = v([tap_net $code])"
+        lappend lines "let ladder_$code = v([macro::tap_net $code])"
         lappend fields "t$code=\$&ladder_$code"
     }
     lappend lines "let ladder_a = v(xdut.a)"
@@ -103,33 +93,27 @@ if {[catch {
     set ptat0 [expr {[dict get $readings fit_27 x1] - $vbe0}]
 
     # VBE = vg0 (1 - T/T0) + vbe0 T/T0 - xti VT ln(T/T0)
-    set rows {}
-    set values {}
+    # ladder drop = ptat0 T/T0 (1 + ptat1 dT + ptat2 dT^2)
+    set vbe_rows {}
+    set vbe_values {}
+    set ptat_rows {}
+    set ptat_values {}
     foreach temp $fit_temps {
         if {$temp == 27} {
             continue
         }
         set t [expr {$temp + $kelvin}]
         set x [expr {$t / $t0}]
-        lappend rows [list [expr {1.0 - $x}] [expr {-[thermal_voltage $t] * log($x)}]]
-        lappend values [expr {[dict get $readings fit_$temp vbe] - $vbe0 * $x}]
-    }
-    lassign [fit::linear $rows $values] vg0 xti
-
-    # ladder drop = ptat0 T/T0 (1 + ptat1 dT + ptat2 dT^2)
-    set rows {}
-    set values {}
-    foreach temp $fit_temps {
-        if {$temp == 27} {
-            continue
-        }
-        set t [expr {$temp + $kelvin}]
         set delta [expr {$t - $t0}]
-        lappend rows [list $delta [expr {$delta * $delta}]]
-        set drop [expr {[dict get $readings fit_$temp x1] - [dict get $readings fit_$temp vbe]}]
-        lappend values [expr {$drop * $t0 / ($t * $ptat0) - 1.0}]
+        set vbe [dict get $readings fit_$temp vbe]
+        set drop [expr {[dict get $readings fit_$temp x1] - $vbe}]
+        lappend vbe_rows [list [expr {1.0 - $x}] [expr {-[thermal_voltage $t] * log($x)}]]
+        lappend vbe_values [expr {$vbe - $vbe0 * $x}]
+        lappend ptat_rows [list $delta [expr {$delta * $delta}]]
+        lappend ptat_values [expr {$drop / ($x * $ptat0) - 1.0}]
     }
-    lassign [fit::linear $rows $values] ptat1 ptat2
+    lassign [fit::linear $vbe_rows $vbe_values] vg0 xti
+    lassign [fit::linear $ptat_rows $ptat_values] ptat1 ptat2
 
     # tap shares, buffer offset and supply terms at 27 C
     set taps [dict get $readings taps]
@@ -195,9 +179,11 @@ if {[catch {
 set model [dict create]
 foreach line [split $output \n] {
     if {[regexp {^model tag=(\S+) vref=(\S+) test=(\S+)$} $line -> tag vref test]} {
-        measure::require_number "model vref at $tag" $vref
-        if {$vref != $vref || $test != $test} {
-            puts stderr "model: Icarus gave NaN at $tag"
+        if {[catch {
+            measure::require_number "model vref at $tag" $vref
+            measure::require_number "model test pin at $tag" $test
+        } message]} {
+            puts stderr "model: $message"
             exit 1
         }
         dict set model $tag [dict create vref $vref test $test]

@@ -39,10 +39,10 @@ test short {fewer rows than coefficients are refused} -body {
 
 test garbled {a garbled value is refused} -body {
     fit::linear {{1 0} {1 1}} {1 2x}
-} -returnCodes error -match glob -result {fit input is not a finite number*}
+} -returnCodes error -match glob -result {fit input is not a number*}
 
 test nan {NaN is refused} -body {
     fit::linear {{1 0} {1 NaN}} {1 2}
-} -returnCodes error -match glob -result {fit input is not a finite number*}
+} -returnCodes error -match glob -result {fit input is not finite*}
 
 cleanupTests

@@ -27,6 +27,10 @@ test box_tc-mismatch {lists of unequal length are refused} -body {
     measure::box_tc {-40 27 125} {1.2 1.2}
 } -returnCodes error -match glob -result {box_tc needs*}
 
+test box_tc-nan {a NaN voltage is refused} -body {
+    measure::box_tc {-40 125} {1.2 NaN}
+} -returnCodes error -match glob -result {voltage is not finite*}
+
 test box_tc-garbled {a garbled voltage is refused} -body {
     measure::box_tc {-40 125} {1.2 nan?}
 } -returnCodes error -match glob -result {voltage is not a number*}

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval fit {}
 
@@ -22,10 +23,7 @@ proc fit::linear {rows values} {
             error "fit rows differ in length"
         }
         foreach number [list {*}$row $value] {
-            if {![string is double -strict $number] || $number != $number
-                    || abs($number) == Inf} {
-                error "fit input is not a finite number: '$number'"
-            }
+            measure::require_number "fit input" $number
         }
     }
 

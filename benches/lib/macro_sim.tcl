@@ -127,15 +127,16 @@ proc macro::tap_net {code} {
 }
 
 # ngspice lines that print one reading line of the present operating point,
-# with the selected ladder tap beside vtap.
+# with the selected ladder tap beside vtap and the ladder top x1.
 proc macro::reading {key value code} {
     return [join [list \
         "let reading_a = v(xdut.a)" \
         "let reading_b = v(xdut.b)" \
+        "let reading_x1 = v(xdut.x1)" \
         "let reading_vtap = v(xdut.vtap)" \
         "let reading_tap = v([tap_net $code])" \
         "echo \"reading $key=$value test=\$&v(test) vref=\$&v(vref) vbe=\$&reading_a\
- b=\$&reading_b vtap=\$&reading_vtap tap=\$&reading_tap\""] \n]
+ b=\$&reading_b x1=\$&reading_x1 vtap=\$&reading_vtap tap=\$&reading_tap\""] \n]
 }
 
 # The operating point at a code, mux state and temperature, as one reading.

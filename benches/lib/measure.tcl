@@ -43,9 +43,13 @@ proc measure::readings {text key} {
     return $result
 }
 
+# Tcl takes Inf and NaN for doubles, so they are refused on their own.
 proc measure::require_number {name value} {
     if {![string is double -strict $value]} {
         error "$name is not a number: '$value'"
+    }
+    if {$value != $value || abs($value) == Inf} {
+        error "$name is not finite: '$value'"
     }
 }
 

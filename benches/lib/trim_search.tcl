@@ -21,7 +21,10 @@ proc trim_search::run {} {
 
     set vref_pin [dict get $first pin_vref test]
     set vbe_pin  [dict get $first pin_vbe test]
-    set guess [trim::code $vref_pin $vbe_pin]
+    if {[catch {trim::code $vref_pin $vbe_pin} guess]} {
+        error "the trim procedure refused the part (VREF untrimmed\
+               [dict get $first mission vref] V): $guess"
+    }
 
     set control ""
     set candidates {}
