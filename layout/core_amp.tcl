@@ -83,7 +83,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Place a generated device with the lower left corner of its ring at (x, y),
 # and keep its centre and half sizes.
 proc place {name x y args} {
-    global size geom
+    global size
     lassign $size($name) generator w l n
     select clear
     box values $x $y $x $y
@@ -94,39 +94,7 @@ proc place {name x y args} {
     } else {
         magic::gencell sky130::$generator $name w $w l $l nf $n {*}$args
     }
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set geom($name) [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}]]
-}
-
-proc shift {name dx dy} {
-    global geom
-    select cell $name
-    move e ${dx}um
-    move n ${dy}um
-    select clear
-    lassign $geom($name) cx cy hx hy
-    set geom($name) [list [expr {$cx + $dx}] [expr {$cy + $dy}] $hx $hy]
-}
-
-proc cx {name} { lindex $::geom($name) 0 }
-proc cy {name} { lindex $::geom($name) 1 }
-proc hx {name} { lindex $::geom($name) 2 }
-proc hy {name} { lindex $::geom($name) 3 }
-
-# source or drain column j, counted from the left
-proc column {name j} {
-    lassign $::size($name) generator w l nf
-    expr {[cx $name] + ($j - $nf / 2.0) * ($l + 0.29)}
-}
-
-# middle of finger k
-proc finger {name k} {
-    lassign $::size($name) generator w l
-    expr {[column $name $k] + ($l + 0.29) / 2.0}
+    keep_geometry $name $x $y
 }
 
 # gate contact row above (1) or below (-1) the diffusion

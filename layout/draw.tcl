@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# draw.tcl   Rectangles, wires and via stacks for the core cells
+# draw.tcl   Shapes, via stacks and device geometry for the core cells
 # ------------------------------------------------------------------------------
 
 proc rect {layer x0 y0 x1 y1} {
@@ -35,4 +35,45 @@ proc via {x y {from 1} {to 2}} {
         rect via$level [expr {$x - $half}] [expr {$y - $half}] \
             [expr {$x + $half}] [expr {$y + $half}]
     }
+}
+
+# ------------------------------------------------------------------------------
+# Generated devices
+# ------------------------------------------------------------------------------
+
+# Keeps the centre of a cell just generated at (x, y) and its half sizes
+# from that corner, as geom(name) = {cx cy hx hy}.
+proc keep_geometry {name x y} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set ::geom($name) [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}]]
+}
+
+proc shift {name dx dy} {
+    select cell $name
+    move e ${dx}um
+    move n ${dy}um
+    select clear
+    lassign $::geom($name) cx cy hx hy
+    set ::geom($name) [list [expr {$cx + $dx}] [expr {$cy + $dy}] $hx $hy]
+}
+
+proc cx {name} { lindex $::geom($name) 0 }
+proc cy {name} { lindex $::geom($name) 1 }
+proc hx {name} { lindex $::geom($name) 2 }
+proc hy {name} { lindex $::geom($name) 3 }
+
+# source or drain column j of a MOS device, counted from the left
+proc column {name j} {
+    lassign $::size($name) generator w l nf
+    expr {[cx $name] + ($j - $nf / 2.0) * ($l + 0.29)}
+}
+
+# middle of finger k
+proc finger {name k} {
+    lassign $::size($name) generator w l
+    expr {[column $name $k] + ($l + 0.29) / 2.0}
 }

@@ -27,43 +27,16 @@ source [file join [file dirname [info script]] draw.tcl]
 # Place a generated MOS device with the lower left corner of its guard ring
 # at (x, y), and keep its centre and ring half sizes.
 proc place {name x y args} {
-    global size geom
+    global size
     lassign $size($name) generator w l nf rows
     select clear
     box values $x $y $x $y
     magic::gencell sky130::$generator $name w $w l $l nf $nf m $rows {*}$args
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set geom($name) [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}]]
-}
-
-proc shift {name dx dy} {
-    global geom
-    select cell $name
-    move e ${dx}um
-    move n ${dy}um
-    select clear
-    lassign $geom($name) cx cy hx hy
-    set geom($name) [list [expr {$cx + $dx}] [expr {$cy + $dy}] $hx $hy]
+    keep_geometry $name $x $y
 }
 
 proc centre {name} { lrange $::geom($name) 0 1 }
 proc halfsize {name} { lrange $::geom($name) 2 3 }
-
-# source or drain column j, counted from the left
-proc column {name j} {
-    lassign $::size($name) generator w l nf
-    expr {[lindex $::geom($name) 0] + ($j - $nf / 2.0) * ($l + 0.29)}
-}
-
-# middle of finger k
-proc finger {name k} {
-    lassign $::size($name) generator w l
-    expr {[column $name $k] + ($l + 0.29) / 2.0}
-}
 
 # centre of row r, counted from the bottom
 proc row {name r} {
