@@ -423,8 +423,8 @@ The trim is taken at 27 C with the tester's voltmeter on the test pin. VREF
 and VBE are read at code 15, and ``trim::code VREF VBE`` (tcl/trim.tcl)
 returns the code. VREF at code k is VBE + P (1 + (k - 15) f), where P is
 the PTAT share VREF - VBE read at code 15 and f is 0.00989, one step of the
-ladder over the share at code 15 (taken from the tap voltages in the model
-bench at tt). The step therefore follows the part's own PTAT term, and a
+ladder over the share at code 15 (from the tap voltages that the model
+bench read at tt in run 68e8199). The step therefore follows the part's own PTAT term, and a
 part at either untrimmed limit still lands within 0.4 %. The fuse word to
 program is the code XOR 01111.
 
@@ -497,7 +497,7 @@ extracted.
 =========
 
 The core is drawn as four Magic cells, one Tcl script each in layout/, from
-the kit's device generators. The table gives their areas.
+the kit's device generators. The table gives their areas from run 68e8199.
 
 .. list-table::
    :header-rows: 1

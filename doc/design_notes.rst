@@ -444,15 +444,17 @@ by changing the tables at the head of each script. These were met on the way
 --------------------------------------
 
 The first fit of the real-number model took VBE and the ladder drop by least
-squares over -40, 27, 85 and 125 C, three coefficients each. Bench model (tt,
-cells extracted) then agreed with the transistors within 0.42 mV at the six
+squares over -40, 27, 85 and 125 C, three coefficients each. Bench model at
+each corner (``signoff sim`` with the cells extracted, on the code before
+commit e3d140b) then agreed with the transistors within 0.42 mV at the six
 check points, but the model sat 0.3 mV below the transistors at 27 C, where
 the part is trimmed. At ff_hot the trim procedure on the model's pin readings
 chose code 15 where the tc bench on transistors chose 14, because the reading
 lay 0.54 steps from the target. The VBE and PTAT terms now take their 27 C
 values from the readings at 27 C, and only the drift terms are fitted over the
 other three temperatures. The model then chose code 14 at ff_hot, as the
-transistors do, with 0.36 to 0.43 mV of disagreement at the three corners.
+transistors do, with 0.36 to 0.43 mV of disagreement at the three corners
+(row model_agreement in run 68e8199).
 
 3.23 Icarus and the model
 -------------------------
@@ -488,6 +490,16 @@ near ties: codes 13 and 14 of sample 4 land 2.09 mV low and 2.15 mV high, and
 code 15 of sample 13 lies 2.12 mV low against a half step of 2.12 mV. Both
 cases stay in the file and are listed in tests/misses; both codes of each
 pair lie inside the 4.8 mV trimmed window.
+
+3.26 Icarus version check in CI
+-------------------------------
+
+The first ``.ci/run`` of the model and the register (clean clone of commit
+e3d140b) stopped at once with "iverilog on PATH is older than Icarus 13",
+although Icarus 13 was on PATH. ``iverilog -V`` exits non-zero after it
+prints its version, and under ``set -o pipefail`` the pipe into grep failed.
+The script now reads the version into a variable first and matches it
+(commit 68e8199).
 
 4. Headroom at ss, -40 C, 1.62 V
 ================================

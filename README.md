@@ -20,8 +20,8 @@ state. The datasheet is doc/datasheet.rst.
 The whole macro is on transistors in hand-written SPICE (spice/), except the
 trim ladder, whose regular netlist is typed out by scripts/trim_ladder.tcl.
 The core (bandgap_core, core_amp, startup, trim_ladder) is drawn in Magic by
-one Tcl script a cell in layout/ (the first three share the rectangles, wires
-and via stacks of layout/draw.tcl), and every figure below is taken with those
+one Tcl script a cell in layout/ (the first three share the rectangles, wires,
+via stacks and device geometry of layout/draw.tcl), and every figure below is taken with those
 four cells extracted from their layouts; the buffer and the test mux are not
 drawn yet and run from their schematics.
 
