@@ -5,6 +5,7 @@ Buffer loop stability testbench of the bandgap macro
 
 .param cload=100p
 .param inject=1
+.param load=0
 
 vsup    vdd    0     {vdd}
 rtrim4  trim4  0     1k
@@ -41,52 +42,56 @@ cw_test     test     0  20f
 cload   vref   0     {cload}
 rmeter  test   0     1g
 
+* sourced (positive) or sunk DC load
+iload   vref   0     dc {load}
+
 * node sets at the working point, so the operating point starts there
 .nodeset v(a)=0.77 v(b)=0.77 v(pgate)=0.6 v(x1)=1.25
 .nodeset v(vref)=1.2 v(vtap)=1.2
 
 .control
 set num_threads=1
-* The operating point must be the working point. A retry by optran is no use
+
+* Each load is solved twice, for voltage and then current injection. The
+* operating point must be the working point; a retry by optran is no use
 * here, because ngspice returns zeros for the analysis that follows it.
-op
-let offset = abs(v(a) - v(b))
-let follow = abs(v(vref) - v(vtap))
-let select = abs(v(vtap) - v(xtrim.tap15))
-if offset > 2m | follow > 5m | select > 1m | v(a) < 0.4
-  echo "buffer_loop: operating point off the working point"
-  quit 1
+let pm_worst = 1000
+foreach load -0.5m 0 0.5m
+  alterparam load=$load
+  foreach inject 1 0
+    alterparam inject=$inject
+    reset
+    op
+    let offset = abs(v(a) - v(b))
+    let follow = abs(v(vref) - v(vtap))
+    let select = abs(v(vtap) - v(xtrim.tap15))
+    if offset > 2m | follow > 5m | select > 1m | v(a) < 0.4
+      echo "buffer_loop: operating point off the working point at load $load"
+      quit 1
+    end
+    ac dec 20 1 100meg
+    let vx = v(vref)
+    let ix = i(vprobe)
+    if $inject = 1
+      set voltage_plot = $curplot
+    end
+  end
+  let loop_gain = -1/(1 - 1/(2*({$voltage_plot}.ix*vx - {$voltage_plot}.vx*ix) + {$voltage_plot}.vx + ix))
+
+  let gain_db  = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  meas ac dc_gain_db find gain_db at=1
+  meas ac crossover_hz when gain_db=0 fall=1
+  meas ac phase_at_crossover find phase_deg at=crossover_hz
+  let pm_load = 180 + phase_at_crossover
+  echo "point load=$load dc_gain_db=$&dc_gain_db crossover_hz=$&crossover_hz pm_deg=$&pm_load"
+  if pm_load < pm_worst
+    let pm_worst = pm_load
+  end
 end
 
-* voltage injection, then current injection
-ac dec 20 1 100meg
-let vx1 = v(vref)
-let ix1 = i(vprobe)
-alterparam inject=0
-reset
-* the second run solves its operating point again
-op
-let offset = abs(v(a) - v(b))
-let follow = abs(v(vref) - v(vtap))
-let select = abs(v(vtap) - v(xtrim.tap15))
-if offset > 2m | follow > 5m | select > 1m | v(a) < 0.4
-  echo "buffer_loop: operating point off the working point"
-  quit 1
-end
-
-ac dec 20 1 100meg
-let vx2 = v(vref)
-let ix2 = i(vprobe)
-let loop_gain = -1/(1 - 1/(2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2))
-
-let gain_db  = db(loop_gain)
-let phase_deg = 180/pi*cph(loop_gain)
-meas ac dc_gain_db find gain_db at=1
-meas ac crossover_hz when gain_db=0 fall=1
-meas ac phase_at_crossover find phase_deg at=crossover_hz
-let pm_deg = 180 + phase_at_crossover
-echo "dc_gain_db = $&dc_gain_db"
-echo "crossover_hz = $&crossover_hz"
+* worst over the three loads
+let pm_deg = pm_worst
 echo "pm_deg = $&pm_deg"
 .endc
 

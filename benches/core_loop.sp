@@ -38,6 +38,12 @@ cw_vtap     vtap     0  10f
 cw_vref     vref     0  20f
 cw_test     test     0  20f
 
+* replica of one tail unit, biased at the end for the tail's VDS,sat, because
+* the extracted amplifier's devices cannot be probed by name
+vrep_g  vdd  rep_g  dc 0
+vrep_d  vdd  rep_d  dc 0
+xrep    rep_d  rep_g  vdd  vdd  sky130_fd_pr__pfet_01v8  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 cload   vref   0     {cload}
 rmeter  test   0     1g
 
@@ -61,6 +67,10 @@ if offset > 2m | follow > 5m | select > 1m | v(a) < 0.4
   echo "core_loop: operating point off the working point"
   quit 1
 end
+let tail_vsd = v(vdd) - v(xamp.tail)
+let bias_vsg = v(vdd) - v(amp_bias)
+set tail_vsd = "$&tail_vsd"
+set bias_vsg = "$&bias_vsg"
 
 * voltage injection, then current injection
 ac dec 20 1 100meg
@@ -92,6 +102,14 @@ let pm_deg = 180 + phase_at_crossover
 echo "dc_gain_db = $&dc_gain_db"
 echo "crossover_hz = $&crossover_hz"
 echo "pm_deg = $&pm_deg"
+
+* tail headroom over its VDS,sat, from the replica at the tail's bias
+alter vrep_g dc = $bias_vsg
+alter vrep_d dc = $tail_vsd
+op
+let tail_margin_mv = 1000*($tail_vsd - @m.xrep.msky130_fd_pr__pfet_01v8[vdsat])
+echo "tail_vsd_v = $tail_vsd"
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
 
 .end

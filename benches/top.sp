@@ -34,7 +34,9 @@ cmeter  test   0     50p
 
 .control
 set num_threads=1
+* the output stage is read by name, which holds while the buffer is schematic
 save v(vdd) v(vref) v(test) v(xdut.a) i(vsup)
+save @m.xdut.xbuf.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 700u 0 100n
 
 * mission mode
@@ -42,6 +44,8 @@ meas tran vref_v    avg v(vref)    from=180u to=200u
 meas tran idd_avg   avg i(vsup)    from=180u to=200u
 let vref_error_mv = 1000*abs(vref_v - 1.2)
 let idd_ua        = -1e6*idd_avg
+meas tran iq_avg    avg @m.xdut.xbuf.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] from=180u to=200u
+let iq_ua         = 1e6*abs(iq_avg)
 
 * vbe on the pin, after the core has restarted
 meas tran vtest_vbe avg v(test)    from=590u to=600u
@@ -56,6 +60,7 @@ let mux_vref_error_mv = 1000*abs(vtest_ref - vref_late)
 echo "vref_v = $&vref_v"
 echo "vref_error_mv = $&vref_error_mv"
 echo "idd_ua = $&idd_ua"
+echo "iq_ua = $&iq_ua"
 echo "mux_vbe_error_mv = $&mux_vbe_error_mv"
 echo "mux_vref_error_mv = $&mux_vref_error_mv"
 
