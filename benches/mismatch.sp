@@ -68,10 +68,12 @@ end
 
 let mirror_ratio_pct = 100*(i(vmp1)/i(vmp2) - 1)
 let amp_offset_mv = 1000*(v(a) - v(b))
+let buffer_offset_mv = 1000*(v(vref) - v(vtap))
 let branch_ua = 1e6*i(vmp1)
 echo "branch_ua = $&branch_ua"
 echo "mirror_ratio_pct = $&mirror_ratio_pct"
 echo "amp_offset_mv = $&amp_offset_mv"
+echo "buffer_offset_mv = $&buffer_offset_mv"
 .endc
 
 .end
