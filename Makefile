@@ -91,11 +91,16 @@ layout: $(CELLS:%=build/layout/%.gds)
 layout_plots: layout
 	$(PYTHON) scripts/layout_plots.py build/layout $(PLOTS)
 
+# Magic exits 0 after a Tcl error in the script, so the log is read too and
+# an old GDS is removed first.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || \
 	    { tail -20 $*.log; exit 1; }
+	@! grep -q '^Error parsing' build/layout/$*.log || \
+	    { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
 # ------------------------------------------------------------------------------

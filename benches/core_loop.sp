@@ -68,7 +68,7 @@ if offset > 2m | follow > 5m | select > 1m | v(a) < 0.4
   quit 1
 end
 let tail_vsd = v(vdd) - v(xamp.tail)
-let bias_vsg = v(vdd) - v(amp_bias)
+let bias_vsg = v(vdd) - v(xamp.tbias)
 set tail_vsd = "$&tail_vsd"
 set bias_vsg = "$&bias_vsg"
 

@@ -17,9 +17,9 @@ xmnt2    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=
 xmnt3    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
 xmnt4    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
 
-* floating pair sink, half of ibias from two units in series
-xmnf1    gn     ibias  nsink  vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
-xmnf2    nsink  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+* floating pair sink, half a unit from two in series
+xmnf1    gn     nu     nsink  vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnm
+xmnf2    nsink  nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnm
 
 * pmos bias line
 xmnp     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
@@ -28,6 +28,28 @@ xmpb     pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4   nf=
 * bleed bias line
 xmnq     pbl    ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
 xmpq     pbl    pbl    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=6   l=16  nf=3  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ strong inversion for bleed matching
+
+* ------------------------------------------------------------------------------
+* Flat unit
+* ------------------------------------------------------------------------------
+
+* half of ibias into the pmos master
+xmnk1    pk     ibias  nk     vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+xmnk2    nk     ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
+
+* The master also carries VGS(xmta)/R, which falls with temperature against
+* the PTAT half of ibias, so the unit stays nearly flat over the corners.
+xmpk     pk     pk     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=15  l=8   nf=3  ad=4.35  as=4.35  pd=30.58  ps=30.58   $ three units, strong inversion for matching
+xmpt     dc     pk     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit, feeds xmta
+xmta     dc     cg     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=2   nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ weak inversion, steepest VGS slope
+xmtb     pk     dc     cg     vss    sky130_fd_pr__nfet_01v8_lvt w=10  l=2   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ drives the resistor
+xrct1    cg     rt1    vss    sky130_fd_pr__res_high_po w=0.35 l=37
+xrct2    rt1    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=37
+xct      dc     vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF steadies the local loop
+
+* nmos master, one unit
+xmpm     nu     pk     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmpk
+xmnm     nu     nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ long L for mirror accuracy
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -62,43 +84,46 @@ xmpl2    gp     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4   nf=
 
 * This copy of the floating pair sink loads the mirror input, so the mirror
 * itself feeds the floating pair and no pmos source is needed on gp.
-xmns1    mirror ibias  ns     vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf1
-xmns2    ns     ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf2
+xmns1    mirror nu     ns     vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf1
+xmns2    ns     nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf2
 
 * ------------------------------------------------------------------------------
 * Class-AB control
 * ------------------------------------------------------------------------------
 
+* Each translinear loop runs its devices at the L of its output device, so the
+* quiescent current follows the flat unit with little change over process.
+
 * floating pair
-xmfp     gn     vbp    gp     gp     sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own n-well on source saves body effect
-xmfn     gp     vbn    gn     vss    sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xmnd2 at a quarter of its current
+xmfp     gn     vbp    gp     gp     sky130_fd_pr__pfet_01v8_lvt w=10  l=2   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own n-well on source saves body effect
+xmfn     gp     vbn    gn     vss    sky130_fd_pr__nfet_01v8_lvt w=5   l=1         ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xmnd2 at a quarter of its current
 
 * nmos loop, two diodes to vss
-xmpn     vbn    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=4   nf=4  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ unit copy of xmpb
-xmnd2    vbn    vbn    nd     vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ four times xmfn
-xmnd1    nd     nd     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ xmno over 20
+xmpn     vbn    pk     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmpk
+xmnd2    vbn    vbn    nd     vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ four times xmfn
+xmnd1    nd     nd     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=25  l=1   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ xmno over 16
 
 * pmos loop: one diode, and the replica of xmfp held by a current loop in place
 * of a second diode, because two stacked lvt diodes leave no room at ss and -40 C
-xmpd     kp     kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=25  l=2   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ xmpo over 20
-xmpr     vss    vbp    kp     kp     sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ four times xmfp
-xmps     vbp    kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=25  l=2   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ senses the xmpd current
-xmnv     vbp    ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ sets the xmpd current to ibias
+xmpd     kp     kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=30  l=2   nf=6  ad=8.7   as=8.7   pd=60.58  ps=60.58   $ xmpo over 16.7
+xmpr     vss    vbp    kp     kp     sky130_fd_pr__pfet_01v8_lvt w=40  l=2   nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ four times xmfp
+xmps     vbp    kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=30  l=2   nf=6  ad=8.7   as=8.7   pd=60.58  ps=60.58   $ senses the xmpd current
+xmnv     vbp    nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ sets the xmpd current to one unit
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
 xmpo     vout   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=500 l=2   nf=100 ad=145  as=145   pd=1000.58 ps=1000.58  $ L=2 keeps VSG over 0.22 V at ff and 125 C
-xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=80 ad=116   as=116   pd=800.58 ps=800.58  $ 0.5 mA sink with gate below 0.7 V
+xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=1   nf=80 ad=116   as=116   pd=800.58 ps=800.58  $ 0.5 mA sink with gate below 0.7 V
 
 * miller compensation
-xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.3 MHz crossover at tt
-xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=20   $ 10 kOhm, more peaks the loop gain above 5 MHz when sinking 0.5 mA
+xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.4 MHz crossover at tt and 100 pF
+xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=20   $ 10 kOhm, more peaks the loop gain above 3 MHz when sinking 0.5 mA
 
 * gn follows gp through this capacitor above a few MHz, because the floating
 * pair alone leaves a pole near the crossover on the nmos side
-xcgg     gp     gn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, more slows the class-AB recovery after a step
+xcgg     gp     gn     sky130_fd_pr__cap_mim_m3_1 w=36 l=36   $ 2.6 pF, more slows the class-AB recovery after a step
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -124,5 +149,11 @@ cw_nd     nd     vss  2f
 cw_kp     kp     vss  5f
 cw_cz     cz     vss  5f
 cw_nsink  nsink  vss  2f
+cw_pk     pk     vss  10f
+cw_nk     nk     vss  2f
+cw_nu     nu     vss  10f
+cw_dc     dc     vss  2f
+cw_cg     cg     vss  2f
+cw_rt1    rt1    vss  2f
 
 .ends vref_buffer
