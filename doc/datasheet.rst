@@ -12,8 +12,8 @@
 
 The macro is a buffered 1.2 V bandgap reference for the analog rail of a
 processor's on-die power management, in SKY130 (sky130A) on 1.8 V devices. It
-feeds the core regulators and the thermal and supply monitors. A two-stage
-Miller amplifier with an lvt PMOS input pair forces node a, the emitter of one
+feeds the core regulators and the thermal and supply monitors. A
+folded-cascode amplifier with an lvt PMOS input pair forces node a, the emitter of one
 pnp_05v5 unit (Q1), and node b, the top of R1 above eight parallel units (Q2),
 to one potential. R1 then carries a PTAT current, VT ln 8 / R1, which two
 degenerated PMOS sources copy into both branches. The Q1 branch carries it
@@ -126,8 +126,8 @@ typical corner and the worst value with its corner. The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high sheet resistance and
 capacitance) and ff_hot (ff, 1.98 V, 125 C, low sheet resistance and
 capacitance). Rows are taken after one trim at 27 C unless they say
-untrimmed or code 15. Every figure comes from run 68e8199, ``.ci/run`` on a
-clean clone of commit 68e8199 with an empty HOME. The source says what was
+untrimmed or code 15. Every figure comes from run e7ca906, ``.ci/run`` on a
+clean clone of commit e7ca906 with an empty HOME. The source says what was
 simulated: "extracted" runs the four core cells (bandgap_core, core_amp,
 startup, trim_ladder) as Magic extracts them from their layouts, with the
 buffer and the mux from their schematics, which have no layout. "Model" is
@@ -147,93 +147,130 @@ corner.
      - Status
    * - Temperature coefficient, box method, -40 to 125 C
      - at most 50 ppm/C
-     - 14.3 ppm/C
-     - 27.2 ppm/C (ss_cold)
+     - 12.9 ppm/C
+     - 27.4 ppm/C (ss_cold)
      - extracted
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 25 ppm/C
-     - 14.3 ppm/C
+     - 12.9 ppm/C
      -
      - extracted
      - met
    * - Temperature coefficient over mismatch, 30 samples at each corner
        (stretch, own row)
      - at most 50 ppm/C
-     - 13.1 to 40.2 ppm/C
-     - 53.0 ppm/C (ss_cold sample 11)
+     - 13.6 to 35.4 ppm/C
+     - 51.7 ppm/C (ff_hot sample 20)
      - extracted
      - missed in 2 of 90
    * - VREF at 27 C and code 15 (untrimmed), 30 samples at tt
      - 1.140 to 1.260 V
-     - 1.1915 to 1.2100 V
-     - 1.2100 V (sample 28)
+     - 1.1895 to 1.2109 V
+     - 1.2109 V (sample 23)
      - extracted
      - met
    * - VREF at 27 C after the trim, 30 samples at tt
      - 1.1952 to 1.2048 V
-     - 1.1979 to 1.2021 V
-     - 1.1979 V (sample 4)
+     - 1.1980 to 1.2020 V
+     - 1.1980 V (sample 28)
      - extracted
      - met
    * - VREF from a supply ramp at code 15
      - 1.140 to 1.260 V
-     - 1.2003 V
-     - 1.2024 V (ff_hot)
+     - 1.2006 V
+     - 1.2038 V (ff_hot)
      - extracted
      - met
    * - VREF error from 1.200 V at code 15, typical
      - at most 4.8 mV
-     - 0.34 mV
+     - 0.63 mV
      -
      - extracted
      - met
    * - Line regulation, 1.62 to 1.98 V
      - at most 3 mV
-     - 0.010 mV
-     - 0.19 mV (ff_hot)
+     - 0.155 mV
+     - 0.54 mV (ff_hot)
      - extracted
      - met
-   * - Buffer phase margin, 10, 33 and 100 pF
+   * - Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and
+       +0.5 mA
      - at least 50 deg
-     - 75.9 deg (100 pF)
-     - 68.7 deg (ff_hot, 100 pF)
+     - 65.7 deg (100 pF)
+     - 53.6 deg (ff_hot, 100 pF)
      - extracted
      - met
    * - Core loop phase margin
      - at least 50 deg
-     - 82.7 deg
-     - 75.7 deg (ff_hot)
+     - 66.2 deg
+     - 65.0 deg (ff_hot)
+     - extracted
+     - met
+   * - Core loop gain at DC (own row)
+     - at least 60 dB
+     - 73.7 dB
+     - 65.4 dB (ss_cold)
+     - extracted
+     - met
+   * - Core amplifier tail margin over VDS,sat (own row)
+     - at least 40 mV
+     - 522 mV
+     - 57.8 mV (ss_cold)
      - extracted
      - met
    * - Recovery to 2 mV after a 0.5 mA load step, 10 and 100 pF
      - at most 2 us
-     - 1.26 us
+     - 1.48 us
      - 1.61 us (ss_cold, 10 pF)
      - extracted
      - met
    * - Output noise density at 10 kHz
      - at most 1 uV/rtHz
-     - 0.40 uV/rtHz
-     - 0.45 uV/rtHz (ff_hot)
+     - 0.35 uV/rtHz
+     - 0.41 uV/rtHz (ff_hot)
      - extracted
      - met
    * - Supply current, mission mode
      - at most 180 uA
-     - 117.8 uA
+     - 111.1 uA
      -
+     - extracted
+     - met
+   * - Supply current, mission mode, every corner (own row)
+     - at most 180 uA
+     - 111.1 uA
+     - 134.4 uA (ff_hot)
+     - extracted
+     - met
+   * - Buffer output stage quiescent current (own row)
+     - 35 to 56 uA
+     - 47.2 uA
+     - 39.3 uA (ss_cold), 52.2 uA (ff_hot)
      - extracted
      - met
    * - Supply rejection at 100 kHz, 100 pF (stretch)
      - at least 40 dB
-     - 4.8 dB
-     - 3.8 dB (ff_hot)
+     - 21.5 dB
+     - 19.3 dB (ss_cold)
+     - extracted
+     - missed
+   * - Supply rejection at the tap at 100 kHz (stretch, own row)
+     - at least 44 dB
+     - 31.5 dB
+     - 30.3 dB (ff_hot)
+     - extracted
+     - missed
+   * - Ripple added by the buffer at 100 kHz, 100 pF (stretch, own row)
+     - at least 50 dB
+     - 23.4 dB
+     - 21.1 dB (ss_cold)
      - extracted
      - missed
    * - Start-up after a 2 us or 1 ms supply ramp, VREF within 2 mV
      - at most 100 us
-     - 26.9 us (2 us ramp)
-     - 69.3 us (ss_cold, 2 us ramp)
+     - 45.2 us (2 us ramp)
+     - 55.2 us (ss_cold, 2 us ramp)
      - extracted
      - met
    * - Test pin against VREF
@@ -275,20 +312,20 @@ corner.
      - met
    * - Core amplifier offset sigma (own row)
      - at most 0.25 mV
-     - 0.228 mV
+     - 0.221 mV
      -
      - extracted
      - met
    * - Model against transistors, VREF at six points not fitted
      - at most 2 mV
-     - 0.42 mV
-     - 0.43 mV (ss_cold)
+     - 0.37 mV
+     - 0.53 mV (ff_hot)
      - model
      - met
    * - Model against transistors, test pin at those points (own row)
      - at most 2 mV
-     - 0.33 mV
-     - 0.33 mV (tt)
+     - 0.31 mV
+     - 0.45 mV (ff_hot)
      - model
      - met
    * - Trim step at 27 C, smallest and largest over 32 codes (own rows)
@@ -305,8 +342,8 @@ corner.
      - met
    * - Temperature coefficient after the trim, from the model (own row)
      - at most 50 ppm/C
-     - 18.7 ppm/C
-     - 31.4 ppm/C (ss_cold)
+     - 18.3 ppm/C
+     - 32.2 ppm/C (ss_cold)
      - model
      - met
    * - Register bench failures
@@ -340,13 +377,15 @@ corner.
      - logic
      - met
 
-The two missed stretch rows gate nothing and stay listed in signoff/pending
-with their records. Supply rejection is set by the core: above the core
-loop's bandwidth the Miller loop holds the PMOS gate line to ground, so the
-PMOS sources see the whole ripple. Two attempts to refer the second stage to
-vdd failed on start-up and line regulation (design notes, section 3.16). Of
-the spread of trimmed TC over mismatch, 90 % comes from the PNP's own
-saturation-current and xti mismatch, which a one-point trim cannot see
+The missed stretch rows gate nothing and stay listed in signoff/pending with
+their records. The core amplifier is one folded-cascode stage with the PMOS
+gate line as its dominant node, so above the core loop's bandwidth that line
+follows vdd. It raised the rejection at 100 kHz from 3.8 to 19.3 dB at the
+worst corner, after three recorded attempts (design notes, sections 3.16,
+3.27 and 3.28). The rest enters the core's branches below the gate line, and
+the buffer's Miller capacitor feeds the ripple on its PMOS gate into the
+load. Of the spread of trimmed TC over mismatch, 90 % comes from the PNP's
+own saturation-current and xti mismatch, which a one-point trim cannot see
 (design notes, section 6).
 
 The drawn core passes its own sign-off (signoff/core.toml) in the same run:
@@ -470,7 +509,7 @@ unknown trim or mux input gives NaN on both outputs.
 ==========================
 
 The curves below come from ``make sim`` on the circuits and benches of commit
-68e8199, at tt unless the caption names the corners, with the core cells
+e7ca906, at tt unless the caption names the corners, with the core cells
 extracted.
 
 .. figure:: plots/vref_temperature.png
@@ -497,7 +536,7 @@ extracted.
 =========
 
 The core is drawn as four Magic cells, one Tcl script each in layout/, from
-the kit's device generators. The table gives their areas from run 68e8199.
+the kit's device generators. The table gives their areas from run e7ca906.
 
 .. list-table::
    :header-rows: 1
@@ -511,9 +550,10 @@ the kit's device generators. The table gives their areas from run 68e8199.
      - Q1 at the centre of a 3 by 3 PNP array with the eight Q2 units, MP1
        and MP2 common-centroid with their degeneration and bias legs
    * - core_amp
-     - 22,702
-     - Common-centroid lvt input pair in one well tied to the tail, load
-       mirror interdigitated, Miller capacitor over the devices
+     - 46,789
+     - Common-centroid lvt input pair in one well tied to the tail, fold
+       sinks and mirror sources interdigitated with their degeneration
+       arrays, both filter capacitors beside the pair
    * - startup
      - 867
      - Sense mirror and pull-up stack

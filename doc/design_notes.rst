@@ -316,7 +316,9 @@ budget of DR-20. Attempt 2's worst corner is 22.3 dB, 17.7 dB short of the
 row, so attempt 3 was not made (a third attempt was due only within 10 dB),
 and the row stays on the pending list at 3.8 dB (ff_hot, run 73aa1f1) with
 these records. A fix needs both a core driver referred to vdd that meets the
-line and start-up rows and a buffer of at least 50 dB at 100 kHz.
+line and start-up rows and a buffer of at least 50 dB at 100 kHz. The third
+attempt was made after all, with a folded-cascode amplifier in place of a
+driver (sections 3.27 and 3.28).
 
 3.17 Start-up with the tap filter
 ---------------------------------
@@ -501,6 +503,244 @@ prints its version, and under ``set -o pipefail`` the pipe into grep failed.
 The script now reads the version into a variable first and matches it
 (commit 68e8199).
 
+3.27 Supply rejection, attempt 3: the core amplifier
+-----------------------------------------------------
+
+The core amplifier is now one folded-cascode stage with pgate as its
+dominant node (commit e7ca906). The lvt pair and its well tie are unchanged.
+This departs from the two-stage Miller amplifier that the specification
+names for the core, because that stage holds pgate to ground above the
+loop's crossover (DR-23). The pair folds into degenerated NMOS sinks with NMOS cascodes, and a
+low-voltage cascode mirror of lvt PMOS devices on vdd forms the top, so the
+stage's output resistance is referred to vdd and to ground alike and the
+80 pF or so of PMOS gate on pgate, which sits mostly on vdd, sets the
+dominant pole. No capacitor is added on pgate. One reference current from
+vdd through about 500 kOhm feeds an NMOS diode that biases the sinks (three
+times the reference), the tail (four times, eight units) and, through a
+100 kOhm shift resistor, the cascode gates. The sinks carry half again the
+pair's share of the tail, so the fold current equals the reference current
+at every corner and supply, and a shift of the reference with the supply
+moves both sides alike. The sink and cascode gate lines each have a low-pass
+of 1 MOhm and 4 pF. The core's amp_bias leg still ends in its two-unit diode
+in the amplifier, but nothing mirrors it (see the first step below). Each
+side carries about 2 uA of fold current at tt, and the amplifier draws about
+14 uA, against 19.5 uA for the two-stage design. Steps, each on the project's
+benches with ``signoff sim --schematic`` in a scratch copy:
+
+- With the tail mirrored from amp_bias, core_loop found a second operating
+  point at ff_hot (pgate 0.698 V, 273 uA). The tail follows the core
+  current, so at high current each pair side (6.36 uA) outgrew its sink
+  (6.35 uA), both cascodes cut off and pgate floated low. The tail now takes
+  its bias from the amplifier's own reference, so the ratio of sink to tail
+  is set by geometry. The same choice answers DR-40: the amplifier keeps
+  pulling pgate up whenever the core runs high, and every 1 ms ramp settles
+  near 1.20 V.
+- A mirror of standard PMOS devices needed about 1.2 V of VSG, which put the
+  mirror input at 0.39 V at tt and left the NMOS cascode in triode; the loop
+  gain was 57.3 dB at ss_cold. The mirror and its cascodes are lvt.
+- Four tail units on the reference left 36 to 37 mV of tail margin at ss_cold
+  against 40 mV. Eight units at half the density give 58 mV.
+- The sinks sat at the edge of triode (0.081 V of VDS against 0.063 V of
+  VDS,sat at ss_cold), and the 4 um cascodes had a gm/gds near 118, for a
+  loop gain of 58.4 dB at ss_cold. A 100 kOhm shift resistor (50 kOhm
+  before) and 8 um cascodes give 65 dB.
+- The reference resistor lets supply ripple into the sink and tail currents,
+  which the mirror cancels only in part at 100 kHz; vtap was at 31.4 dB at tt.
+  The low-pass on the sink gate line, then the same on the cascode line,
+  added about 1.1 dB. A 16 pF filter capacitor slowed the 2 us ramp at
+  ss_cold to 79.5 us, because the sink line charges through 1 MOhm, so it is
+  4 pF.
+- With three sink units, 2.85 um resistors and two mirror units on 28 kOhm
+  the offset sigma was 0.273 mV over 30 samples (bench mismatch, tt). Six
+  sink units on 5.73 um resistors and four mirror units on 114 kOhm bring it
+  to 0.229 mV (0.222 mV over 100 samples).
+- A filter on the output side of the mirror raised vtap to 37.0 dB at
+  100 kHz, but the rejection of VREF at 10 kHz fell from 38.6 to 19.5 dB,
+  because below the filter's pole the sink ripple is no longer cancelled. It
+  was not taken.
+
+With the amplifier alone, vtap reaches 32.3 to 34.8 dB at 100 kHz (bench
+psrr on the schematic), against 3.9 to 4.7 dB before, and short of the
+44 dB budget. Scratch decks on the core show where the rest enters: with
+pgate held to vdd by 1 uF, vtap reaches only 34.9 to 36.5 dB, and an ideal
+2 mS transconductance beside the amplifier only 41.4 to 41.8 dB, while x1
+and x2 still carry 1.9 and 2.8 % of the ripple. The ripple enters the branches
+below pgate, in bandgap_core and the ladder, and the path was not isolated
+further. The note of 3.16 that a probe with pgate on vdd gave 45.4 dB at
+vtap does not hold on the present core.
+
+The table gives attempt 3 at each corner in run e7ca906 (``.ci/run`` on a
+clean clone of commit e7ca906, the core cells extracted, the buffer of
+section 3.29 from its schematic), and at ff, 125 C, 1.62 V from
+``signoff sim`` of the same commit outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, 125 C, 1.62 V
+   * - Rejection at 10 Hz, 1 kHz, 10 kHz (psrr, dB)
+     - 70.1, 56.7, 36.8
+     - 61.8, 55.8, 37.0
+     - 66.0, 57.8, 38.2
+     - not run
+   * - Rejection at 100 kHz: VREF, vtap, buffer (psrr, dB)
+     - 21.5, 31.5, 23.4
+     - 19.3, 33.1, 21.1
+     - 22.8, 30.3, 25.6
+     - not run
+   * - DC loop gain (core_loop, dB)
+     - 73.7
+     - 65.4
+     - 72.5
+     - 60.3
+   * - Phase margin (core_loop, deg)
+     - 66.2
+     - 68.1
+     - 65.0
+     - 69.7
+   * - Tail margin over VDS,sat (core_loop, mV)
+     - 522
+     - 57.8
+     - 1,084
+     - 751
+   * - Line regulation (line, mV)
+     - 0.155
+     - 0.040
+     - 0.535
+     - not run
+   * - Start-up, 2 us and 1 ms ramps (startup, us)
+     - 45.2, 0
+     - 55.2, 0
+     - 37.6, 0
+     - 44.2, 0
+   * - Supply current (top, uA)
+     - 111.1
+     - 91.0
+     - 134.4
+     - 126.3
+
+Every start-up settles at the working point (1.2033 V at the crossing). The
+loop gain at the crossing, 60.3 dB, is the lowest met anywhere: the
+amplifier's gain falls at low supply and high temperature, where the sinks
+and cascodes share the least room.
+
+3.28 Supply rejection, attempt 3: indirect compensation of the buffer
+----------------------------------------------------------------------
+
+The buffer's Miller capacitor runs from vout to gp, which follows vdd
+through the load mirror, so it feeds the ripple forward into the load. An
+indirect-compensated buffer was tried on a scratch copy with the project's
+benches (extracted core cells, buffer schematic), and was not taken:
+
+- The capacitor, 4.6 pF, went from vout to d2, the source of the cascode
+  xmc2, and the cascodes carried the whole pair current (about 7 uA a side,
+  no bleeds) as the common-gate current. The pair was degenerated by
+  16 kOhm a side to hold the crossover near 1.2 MHz, which put the
+  common-gate gm at 3.6 to 6.6 times the pair's and the zero at 4.5 to
+  6.6 MHz. 7 uA on 4.6 pF slews at only 1.5 V/us, and the macro oscillated
+  after power-up at tt in benches top and startup (VREF 38.5 mV off, 727 uA
+  of supply current).
+- With the common-gate current flowing through the PMOS load mirror, which
+  has no room for a cascode at 1.62 V, the first-stage gain was about 40 dB.
+  The load regulation was 1.7 to 2.4 mV at tt and ss_cold and 8 to 13 mV at
+  ff_hot for 0.5 mA, so bench load_step never settled at tt and ff_hot, and
+  the offset sigma was 1.47 mV over 30 samples (budget 0.5 mV). Longer mirror
+  devices raised the gain but moved the mirror pole onto the crossover
+  (14 deg at 10 pF with W/L 160/8).
+- A separate PMOS common-gate stage with its own 13 uA met the slew rule and
+  showed 54 to 72 deg in bench buffer_loop, but oscillated at 11 MHz in a
+  transient. The inner loop through the capacitor crossed at 11 MHz with
+  -22 deg of margin, because the common-gate pole sat at 4.5 MHz and the
+  cascode gates floated, and double injection at vout does not see that
+  loop. Decoupling made it stable for small signals, and it then fell into a
+  rail-to-rail limit cycle after every 0.5 mA step.
+- Its buffer share of the rejection was 34.0 to 39.7 dB, against 21 to 26 dB
+  for the Miller buffer with the new core amplifier.
+
+A first stage in which the common-gate current bypasses the load, with its
+inner loop checked in a transient from the start, is the next step. The
+buffer stays Miller-compensated, and the row psrr stays on the pending list
+after its three recorded attempts.
+
+3.29 Buffer margin under load and quiescent current
+---------------------------------------------------
+
+Bench buffer_loop now runs each load capacitance at -0.5 mA, 0 and +0.5 mA
+of DC load and reports the worst margin. With the new core amplifier and the
+buffer of run 68e8199 it gave 44.8 deg at ff_hot with 100 pF, sinking
+0.5 mA (a whole run of signoff/bandgap.toml on the working tree before the
+repair). The crossover there
+sat at 5.1 MHz, against 1.8 MHz with no load, because with the 0.5 um output
+NMOS at 0.5 mA the zero of the 10 kOhm and 12 pF (about 1.3 MHz) lifted the
+loop gain above it, and the crossover landed where the gp and gn poles take
+their phase. The output NMOS is now 1 um long and the capacitor from gp to
+gn 2.6 pF (1.8 pF before), so the sinking crossover falls to 3.1 MHz. Steps,
+each on bench buffer_loop or load_step on a scratch copy:
+
+- A 12 kOhm zero resistor moved the sinking crossover to 4 to 5 MHz, with
+  42.8 deg at ff_hot and 26.8 deg at ss_cold.
+- A Miller capacitor of 13.5 or 15 pF gave 59.6 to 62.6 deg at ff_hot, but
+  the ss_cold load step grew to about 1.8 us and the buffer's rejection fell
+  by 1.2 dB, because the loop gain at 100 kHz scales as 1/Cc.
+- A gp-to-gn capacitor of 1.0 pF left 35 deg when sinking, and one of 5 pF
+  slowed the class-AB recovery to a 2.14 us load step. 2.6 pF is between.
+- A load mirror of W/L 40/2 gave 58 deg, but the ss_cold load step never
+  settled (34 mV off at the end) and the loop gain fell by 4 dB.
+
+The output stage's quiescent current ran from 32.4 uA at ss_cold to
+102.3 uA at ff_hot, because ibias is PTAT and the 0.5 um lvt devices of the
+translinear loops ran at unequal VDS. A unit current is now made in the
+buffer from half of ibias and the VGS/R current of a weak-inversion lvt
+NMOS (xmta, 74 um of 0.35 um res_high_po), which falls with temperature. It
+is 2.29 to 2.38 uA over the three corners, and the floating pair, its copy on
+the mirror and both translinear-loop legs take their current from it. The
+input tail, the bleeds and the cascode bias stay on ibias, so the offset,
+noise and crossover are as before. Every translinear-loop device now has the
+length of its output device (2 um on the PMOS side, 1 um on the NMOS side),
+and the loop ratios are 16.7 (PMOS) and 16 (NMOS). The first unit, from the
+whole of ibias and VGS/R, still rose 19 % from ss_cold to ff_hot. Keeping
+ratios of 20 gave 56.4 deg at ff_hot with 100 pF for about 10 uA more at tt;
+the lower current was taken.
+
+3.30 Magic exit status
+----------------------
+
+A Tcl error in a layout script (a loop variable that reused the name of an
+array) left the earlier GDS in build/layout while make reported success,
+because Magic prints ``Error parsing`` and still exits with status 0. The
+layout rule of the Makefile now removes the GDS before Magic runs and fails
+on that line in the log.
+
+3.31 Drawing the folded-cascode amplifier
+-----------------------------------------
+
+layout/core_amp.tcl now takes every size, unit order, resistor string and
+capacitor from tables at its head. The four common-centroid rows of the
+input pair are drawn as before. The twelve sinks stand in one NMOS row as
+p n n p p n n p p n n p between the two reference diode units, the eight
+mirror sources in the PMOS row as p n n p p n n p, and the degeneration of
+each pair of sides is one interdigitated array in the same order. Both MIM
+capacitors of the gate-line filters stand beside the pair, over no matched
+device (DR-28). The cell is 46,789 um^2, against 22,702 um^2 for the
+two-stage amplifier, mostly for the 5.73 by 80 um sink resistors, the 24
+mirror degeneration segments and the two filters. These were met on the
+way (Magic DRC, KLayout DRC and ``signoff extract``):
+
+- The well fill between PMOS cells of different heights stopped at the ring
+  centre line and left a notch under 1.27 um (nwell.2a, hvi.5); it now fills
+  to the cells' outer bounds.
+- The metal 3 of a via stack from metal 2 to metal 4 alone is under the
+  0.24 um^2 minimum area (met3.6), so each stack on a capacitor plate gets a
+  0.6 um pad, and vdd, with a bus in one row only, left the trunk table.
+- The MIM generator draws at most 30 by 30 um and joins the units of a column
+  only, so each 45 by 45 um filter capacitor is four units of 22.5 um (2 by 2
+  for the sink filter, one column for the cascode filter), each column wired
+  to its bus. LVS adds the parallel areas.
+
 4. Headroom at ss, -40 C, 1.62 V
 ================================
 
@@ -530,6 +770,12 @@ ss_cold, so the buffer's class-AB loop uses one PMOS diode and a current loop
 for the replica of the floating PMOS. In the revised buffer the input
 cascodes keep only 0.07 to 0.1 V of VDS at ss_cold while sourcing 0.5 mA,
 and the load regulation there is still 0.37 mV.
+
+The tail figure of the table comes from the core alone. On the whole macro,
+bench core_loop now prints the tail's margin from a replica tail unit at
+the tail's bias: the two-stage amplifier had 0.120 V of VSD against
+0.080 V of VDS,sat at ss_cold (40.4 mV), and the folded-cascode stage of
+3.27 has 57.8 mV (row amp_tail_margin, run e7ca906).
 
 5. Crossings
 ============
@@ -803,8 +1049,15 @@ cores) took 1,197 s in all. signoff/bandgap.toml spent 1,021 s in its spec
 check and 64 s on its three faults, signoff/core.toml 17 s of DRC, 7 s of LVS
 and extraction, 102 s of spec and 5 s of faults. The benches added with the
 model and the register took, by the same count: model 91 run-seconds over
-its three corners, test_mode 31, flow 62 and logic under 1. The table below
-is run 73aa1f1.
+its three corners, test_mode 31, flow 62 and logic under 1.
+
+Run e7ca906 (``.ci/run`` on a clean clone of commit e7ca906, empty HOME, 8
+cores, with four bench runs of ``signoff sim`` beside it one at a time)
+took 1,491 s in all. signoff/bandgap.toml spent 1,295 s in its spec check and
+74 s on its three faults, signoff/core.toml 15 s of DRC, 8 s of LVS and
+extraction, 112 s of spec and 5 s of faults, under the 30-minute budget.
+Bench buffer_loop now solves three loads at each capacitance. The table
+below is run 73aa1f1.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,8 @@
 The plan was reviewed before design work by working concrete cases through it
 from the kit's model equations, without simulation. A second reading of the plan
 added the mirror case (DR-10). The first cut's review added DR-11 to DR-15,
-and the review of the revised plan DR-16 to DR-21. The table below gives
+the review of the revised plan DR-16 to DR-21, and the review of the whole
+macro after the third release DR-22 to DR-41. The table below gives
 each finding with its severity, the fix that was taken and the run or row
 that covers it. The status column says whether that run has been made on the
 present circuits.
@@ -131,7 +132,7 @@ present circuits.
      - serious (stretch row)
      - A core driver referred to vdd; attempts recorded.
      - psrr (stretch) with psrr_vtap_100k_db
-     - run: open, two attempts short by over 10 dB
+     - run: open after three attempts, 19.3 dB at worst
    * - DR-14
      - ``make sim`` fails on a new machine without gnuplot.
      - moderate
@@ -184,6 +185,108 @@ present circuits.
      - Per-bench times of one whole run recorded; the sum kept under 30 min.
      - the time of ``make signoff`` and of ``.ci/run``
      - run: 20.0 min
+   * - DR-22
+     - Selecting vbe onto the discharged 50 pF pin pulls node a to 77 mV, and
+       VREF falls to 0.415 V for about 100 us.
+     - serious
+     - VREF within 5 mV through every mux change, pin within 0.5 mV of its
+       source in 200 us (architecture 8.3).
+     - rows mux_disturbance and mux_settle, not built yet
+     - open, with the test-mux change
+   * - DR-23
+     - The NMOS second stage and its Miller capacitor hold pgate to ground
+       above the core loop's crossover.
+     - serious (stretch row)
+     - One folded-cascode stage with pgate as its dominant node, lvt pair and
+       tail kept.
+     - psrr and psrr_vtap; line, startup and core_phase_margin at every
+       corner; core_loop prints the tail margin
+     - run: vtap 30.4 to 33.1 dB, open
+   * - DR-24
+     - The buffer's Miller capacitor feeds the supply forward into the load.
+     - serious (stretch row)
+     - Indirect compensation through a common-gate device; tried and not
+       taken (design notes 3.28).
+     - psrr_buffer, buffer_phase_margin, load_step
+     - run: 21.1 to 25.6 dB, open
+   * - DR-25
+     - The output stage's quiescent current runs from 32.4 to 102.1 uA over
+       the corners.
+     - moderate
+     - A flat unit current in the buffer, translinear-loop devices as long as
+       their output devices.
+     - rows buffer_quiescent (35 to 56 uA) and supply_current_corners
+     - run: met
+   * - DR-26
+     - The tail has 0.121 V of VSD against a VDS,sat of 0.080 V at ss_cold, and
+       a new stage could lose the 41 mV.
+     - moderate
+     - Eight tail units at half the density; the margin printed by
+       core_loop.
+     - row amp_tail_margin (40 mV)
+     - run: met
+   * - DR-27
+     - The minimum PNP's own mismatch sets the trimmed-TC spread.
+     - serious (own stretch row)
+     - Q1 as N units, Q2 as 8N (architecture 8.2).
+     - tc_mismatch
+     - open, with the trimmed-TC change
+   * - DR-28
+     - The Miller capacitor's plates covered the amplifier's input pair.
+     - serious
+     - The redrawn core_amp places both filter capacitors beside the pair,
+       over no matched device; the stage has no Miller capacitor.
+     - drawn core_amp, amplifier_offset, amp_phase_margin
+     - run: met
+   * - DR-29 to DR-32
+     - Uneven buses and straps over the degeneration resistors, a PNP array
+       without dummies, R1 off the centroid of R2 and R2b, a long ladder
+       script.
+     - moderate to minor
+     - Redraw of bandgap_core and trim_ladder (architecture 8.4).
+     - drawn core, tc_mismatch, mirror_mismatch
+     - open, with the trimmed-TC change
+   * - DR-33 to DR-35
+     - The model hides start-up and range, the trim procedure clamps in
+       silence, the README lacks requirements.
+     - serious to minor
+     - Architecture 8.5.
+     - model bench, trim tests, README
+     - open, with the test-mux change
+   * - DR-36
+     - Indirect compensation through the existing cascodes would be unstable.
+     - serious
+     - A common-gate device with its own current; the attempt also showed an
+       inner loop that double injection does not see.
+     - buffer_loop at three loads, load_step, transients
+     - run: attempt not taken
+   * - DR-37, DR-38
+     - Four times the branch current slows the start-up; the supply-current
+       budget did not add up.
+     - serious
+     - N chosen from its cost; 150 uA at tt and 180 uA at every corner.
+     - startup; supply_current and supply_current_corners
+     - open for N; the row at every corner is met
+   * - DR-39
+     - A folded stage missed line regulation through its bias.
+     - serious
+     - Sinks and tail from one reference, never from pgate, fold current fixed
+       by geometry.
+     - line_regulation at every corner, core_loop_gain
+     - run: met
+   * - DR-40
+     - A state of excess current that the start-up cannot see.
+     - serious
+     - The amplifier's bias does not follow the core, so it pulls pgate up
+       whenever the core runs high.
+     - startup at every corner and at ff, 125 C, 1.62 V
+     - run: met
+   * - DR-41
+     - A pin held near vdd leaks into node a with the mux off.
+     - serious
+     - An off state for any pin voltage (architecture 8.3).
+     - a row on the VREF shift with the mux off, not built yet
+     - open, with the test-mux change
 
 2. Runs behind the status
 =========================
@@ -194,7 +297,10 @@ is ``make signoff`` on commit 73aa1f1: both configurations, with the four
 core cells extracted from their layouts in every row and the buffer and the
 mux from their schematics. Run 68e8199 is ``.ci/run`` on a clean clone of
 commit 68e8199 with an empty HOME, the same circuits with the model, the
-register and the trim procedure added. The runs of the core alone are the core block
+register and the trim procedure added. Run e7ca906 is ``.ci/run`` on a
+clean clone of commit e7ca906 with an empty HOME: the folded-cascode core
+amplifier drawn and extracted with the three other core cells, and the
+repaired buffer from its schematic. The runs of the core alone are the core block
 bench of the design notes, and the scratch runs are named in the design
 notes with their sections.
 
@@ -267,8 +373,9 @@ notes with their sections.
    * - DR-13
      - Row psrr in run 73aa1f1: 3.8 dB at ff_hot, with 3.9 to 5.9 dB at vtap.
        Attempts 1 and 2 are in design notes section 3.16; attempt 2 reached
-       22.3 dB at its worst corner and missed line regulation and start-up, so
-       no third attempt was made.
+       22.3 dB at its worst corner and missed line regulation and start-up.
+       Attempt 3 (design notes 3.27 and 3.28) reached 19.3 dB at its worst
+       corner in run e7ca906 (DR-23, DR-24).
    * - DR-14
      - ``make sim`` in a fresh clone of commit 73aa1f1 with an empty HOME, on
        a machine without gnuplot: the target installed gnuplot-nox through
@@ -299,3 +406,40 @@ notes with their sections.
        per-bench times are in design notes section 7. Run 68e8199, with the
        model, logic, flow and test_mode benches and two more faults, took
        20.0 minutes for the whole of ``.ci/run``.
+   * - DR-22
+     - Not run in this release. The top bench still switches vbe onto the
+       discharged pin and reads the pin after the core has restarted.
+   * - DR-23
+     - Run e7ca906: rows psrr_vtap 30.4 to 33.1 dB and psrr 19.3 to 22.9 dB
+       at 100 kHz, against 3.9 to 5.9 and 3.8 to 6.5 dB before; core_loop_gain
+       65.4 to 73.7 dB, amp_tail_margin 57.8 mV at ss_cold, line_regulation
+       0.53 mV at ff_hot, core_phase_margin 65.0 to 68.1 deg, startup met at
+       both ramps. Design notes 3.27 give the steps and the probe that puts
+       the rest of the ripple below pgate.
+   * - DR-24
+     - Row psrr_buffer in run e7ca906: 21.1 to 25.6 dB. The indirect
+       compensation of design notes 3.28 reached 34.0 to 39.7 dB but
+       oscillated after power-up, and was not taken.
+   * - DR-25
+     - Rows buffer_quiescent and supply_current_corners in run e7ca906: the
+       output stage draws 39.3 to 52.2 uA (a factor of 1.33) and the macro
+       91.0 to 134.4 uA over the three corners (design notes 3.29).
+   * - DR-26
+     - Row amp_tail_margin in run e7ca906: 57.8 mV at ss_cold, from the
+       replica tail unit of bench core_loop. The old stage had 40.4 mV by the
+       same bench (0.120 V against 0.080 V), not the 0.150 V against 0.070 V
+       that section 4 of the design notes gives for the first cut.
+   * - DR-28
+     - ``signoff run signoff/core.toml`` in run e7ca906: core_amp matches in
+       LVS with zero DRC errors in Magic and KLayout, both MIM capacitors
+       stand beside the pair. Row amplifier_offset on the extracted cell:
+       0.221 mV over 30 samples at tt.
+   * - DR-36
+     - The scratch attempts of design notes 3.28 (bench buffer_loop at three
+       loads, top, startup and load_step).
+   * - DR-39
+     - Row line_regulation in run e7ca906: at most 0.53 mV (ff_hot).
+   * - DR-40
+     - Row startup in run e7ca906 at three corners and both ramps, and bench
+       startup at ff, 125 C, 1.62 V on commit e7ca906 outside CI: 44.2 us and
+       0 us, both settling at 1.2033 V.
