@@ -184,14 +184,6 @@ proc place_side {name x y} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# outer bounding box of a placed cell
-proc bounds {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return $values
-}
-
 # gate contact row above (1) or below (-1) the diffusion
 proc gate {name side} {
     lassign $::size($name) generator w

@@ -41,12 +41,18 @@ proc via {x y {from 1} {to 2}} {
 # Generated devices
 # ------------------------------------------------------------------------------
 
+# outer bounding box of a placed cell
+proc bounds {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
 # Keeps the centre of a cell just generated at (x, y) and its half sizes
 # from that corner, as geom(name) = {cx cy hx hy}.
 proc keep_geometry {name x y} {
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    select clear
+    lassign [bounds $name] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
     set ::geom($name) [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}]]
