@@ -13,9 +13,10 @@
 The macro is a buffered 1.2 V bandgap reference for the analog rail of a
 processor's on-die power management, in SKY130 (sky130A) on 1.8 V devices. It
 feeds the core regulators and the thermal and supply monitors. A
-folded-cascode amplifier with an lvt PMOS input pair forces node a, the emitter of one
-pnp_05v5 unit (Q1), and node b, the top of R1 above eight parallel units (Q2),
-to one potential. R1 then carries a PTAT current, VT ln 8 / R1, which two
+folded-cascode amplifier with an lvt PMOS input pair forces node a, the
+common emitter of four pnp_05v5 units (Q1), and node b, the top of R1 above
+32 parallel units (Q2), to one potential. Each unit is its own instance, so
+the units' own mismatch averages over four junctions in Q1. R1 then carries a PTAT current, VT ln 8 / R1, which two
 degenerated PMOS sources copy into both branches. The Q1 branch carries it
 through the 32-tap trim ladder R2 on its way to node a, so the selected tap
 sits at VBE + (R2/R1) VT ln 8. A five-level transmission-gate tree picks the
@@ -53,8 +54,8 @@ the analog macro and drives its CMOS inputs.
                  +------------------------b                            ^
                            |              |                            |
                           Q1             R1                  test_en, test_sel
-                        1 unit            | c                          |
-                                         Q2, 8 units        trim4..0   |
+                        4 units           | c                          |
+                                         Q2, 32 units       trim4..0   |
                            |              |                    ^       |
                           vss            vss               test_access register
                                                            clk rst_n shift update sdi

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bandgap_core.tcl   PNP pair, PMOS sources and degeneration array
+# bandgap_core.tcl   PNP array, PMOS sources and degeneration array
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
@@ -7,12 +7,13 @@
 # ------------------------------------------------------------------------------
 
 #                 generator                          w      l
-set size(pmos)  {sky130_fd_pr__pfet_01v8            40     20   }
-set size(nmos)  {sky130_fd_pr__nfet_01v8            10     8    }
-set size(rdeg)  {sky130_fd_pr__res_high_po_2p85     2.85   40   }
-set size(rsb)   {sky130_fd_pr__res_high_po_0p69     0.69   10.85}
-set size(rsa)   {sky130_fd_pr__res_high_po_0p35     0.35   37   }
-set size(pnp)   {sky130_fd_pr__pnp_05v5_W0p68L0p68  0.68   0.68 }
+set size(source) {sky130_fd_pr__pfet_01v8            40     5    }
+set size(bias)   {sky130_fd_pr__pfet_01v8            40     20   }
+set size(nmos)   {sky130_fd_pr__nfet_01v8            10     8    }
+set size(rdeg)   {sky130_fd_pr__res_high_po_5p73     5.73   19.5 }
+set size(rsb)    {sky130_fd_pr__res_high_po_0p69     0.69   10.85}
+set size(rsa)    {sky130_fd_pr__res_high_po_0p35     0.35   37   }
+set size(pnp)    {sky130_fd_pr__pnp_05v5_W0p68L0p68  0.68   0.68 }
 
 foreach device [array names size] {
     lassign $size($device) gen($device) w($device) l($device)
@@ -22,45 +23,44 @@ foreach device [array names size] {
 # Arrangement
 # ------------------------------------------------------------------------------
 
-# PMOS row, left to right (d dummy, b MPB, a MPA, 1 MP1, 2 MP2)
-set pmos_row {d a b b b a 1 2 2 1 1 2 2 1 1 2 2 1 a b b b d}
-array set pmos_source {b sb  a sa  1 s1  2 s2}
-array set pmos_drain  {b ibias  a nbias  1 x1  2 x2}
+# PMOS rows, left to right (d dummy, 1 MP1, 2 MP2, b MPB, a MPA)
+set units(source) {d 1 2 2 1 1 2 2 1 1 2 2 1 d}
+set units(bias)   {d b a b b a b b a b d}
+array set pmos_source {1 s1  2 s2  b sb  a sa}
+array set pmos_drain  {1 x1  2 x2  b ibias  a nbias}
 
 # PMOS bus heights from the row centre
-array set pmos_bus {sa -14  sb -11  s2 -8  s1 -5  x1 5  x2 8  ibias 11  nbias 14}
+array set bus_height {s1 5  s2 -5  x1 8  x2 -8  ibias 5  sb -5  nbias 8  sa -8}
 
-# degeneration array, 1 for RS1 and 2 for RS2, dummies at both ends
-set rdeg_row {d 1 2 2 1 1 2 2 1 1 2 2 1 1 2 2 1 d}
+# Degeneration array, 1 for RS1 and 2 for RS2, dummies at both ends. RS2 is
+# RS1 turned by 180 degrees about the array centre, which keeps one centroid
+# and gives both sources the same links.
+set rdeg_row {d 2 2 1 1 1 1 2 2 1 1 2 2 2 2 1 1 d}
 
 # NMOS mirror, left to right (d dummy, m amp_bias output, n nbias diode)
 set nmos_row {d m n m m d}
 array set nmos_bus {vss -3  amp_bias 0  nbias 3}
 
-# PNP emitters by row from the bottom, Q1 in the centre
+# PNP emitters by row from the bottom (d dummy on vss)
 set emitter_net {
-    {c c c}
-    {c a c}
-    {c c c}
+    {d d d d d d d d}
+    {d c c c c c c d}
+    {d c c c c c c d}
+    {d c c a a c c d}
+    {d c c a a c c d}
+    {d c c c c c c d}
+    {d c c c c c c d}
+    {d d d d d d d d}
 }
+
+# PNP emitter tracks from the column centre
+array set track {a -1.2  c 1.2}
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] draw.tcl]
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via1   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # Place a generated device with its bounding box centred on (x, y).
 proc place {name device x y args} {
@@ -71,9 +71,9 @@ proc place {name device x y args} {
         set args [lrange $args 1 end]
     }
     box values $x $y $x $y
-    if {$device eq "pnp"} {
+    if {[string match *pnp* $gen($device)]} {
         magic::gencell sky130::$gen($device) $name
-    } elseif {[string match r* $device]} {
+    } elseif {[string match *res* $gen($device)]} {
         magic::gencell sky130::$gen($device) $name l $l($device) {*}$args
     } else {
         magic::gencell sky130::$gen($device) $name w $w($device) l $l($device) \
@@ -87,18 +87,29 @@ proc place {name device x y args} {
     select clear
 }
 
-# Substrate or well tap strip, metal on its upper half
-proc tap {kind x0 x1 y} {
-    if {$kind eq "n"} {
-        set diff nsubdiff ; set cont nsubdiffcont
-    } else {
-        set diff psubdiff ; set cont psubdiffcont
+# four sides of width t inside the box
+proc frame {layer x0 y0 x1 y1 t} {
+    rect $layer $x0 $y0 $x1 [expr {$y0 + $t}]
+    rect $layer $x0 [expr {$y1 - $t}] $x1 $y1
+    rect $layer $x0 $y0 [expr {$x0 + $t}] $y1
+    rect $layer [expr {$x1 - $t}] $y0 $x1 $y1
+}
+
+# P+ guard ring inside the box, 1.3 um wide, with its contacts on the outer
+# half and metal 1 on the inner half. The contact strips stop short of the
+# corners, so that no cut array is drawn over an L.
+proc guard_ring {x0 y0 x1 y1} {
+    frame psubdiff $x0 $y0 $x1 $y1 1.3
+    frame locali [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] 0.9
+    frame metal1 [expr {$x0 + 0.7}] [expr {$y0 + 0.7}] [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] 0.4
+    foreach {cont inset} {psubdiffcont 0.3  mcon 0.8} {
+        set a [expr {$inset + 0.17}]
+        set b [expr {$inset + 0.5}]
+        rect $cont [expr {$x0 + $b}] [expr {$y0 + $inset}] [expr {$x1 - $b}] [expr {$y0 + $a}]
+        rect $cont [expr {$x0 + $b}] [expr {$y1 - $a}] [expr {$x1 - $b}] [expr {$y1 - $inset}]
+        rect $cont [expr {$x0 + $inset}] [expr {$y0 + $a + 0.33}] [expr {$x0 + $a}] [expr {$y1 - $a - 0.33}]
+        rect $cont [expr {$x1 - $a}] [expr {$y0 + $a + 0.33}] [expr {$x1 - $inset}] [expr {$y1 - $a - 0.33}]
     }
-    rect $diff    $x0 [expr {$y - 0.65}] $x1 [expr {$y + 0.65}]
-    rect locali   [expr {$x0 + 0.2}] [expr {$y - 0.45}] [expr {$x1 - 0.2}] [expr {$y + 0.45}]
-    rect $cont    [expr {$x0 + 0.3}] [expr {$y - 0.35}] [expr {$x1 - 0.3}] [expr {$y - 0.18}]
-    rect metal1   [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.45}]
-    rect mcon     [expr {$x0 + 0.3}] [expr {$y + 0.1}] [expr {$x1 - 0.3}] [expr {$y + 0.27}]
 }
 
 # Half the width of a resistor array drawn with its guard ring
@@ -113,83 +124,106 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# One PMOS row in its own n-well, centred at y with its first unit at x0.
+# The gate line runs along the contacts on one side (gate_side +1 top, -1
+# bottom), and the dummies are tied to the tap strip on the other side.
+# Keeps its geometry in pmos(row,key).
+proc pmos_row {row y x0 gate_side} {
+    global w l units bus_height pmos_source pmos_drain pmos
+    set pitch  [expr {$l($row) + 2.0}]
+    set strip  [expr {$l($row) / 2.0 + 0.145}]
+    set half   [expr {$w($row) / 2.0}]
+    set count  [llength $units($row)]
+    set x1     [expr {$x0 + ($count - 1) * $pitch}]
+    set top    [expr {$y + $half + 2.0}]
+    set bottom [expr {$y - $half - 2.0}]
+    set well0  [expr {$x0 - $pitch / 2.0 - 2.0}]
+    set well1  [expr {$x1 + $pitch / 2.0 + 2.0}]
+
+    # well and taps above and below
+    rect nwell $well0 [expr {$bottom - 2.0}] $well1 [expr {$top + 2.0}]
+    tap n [expr {$well0 + 1.0}] [expr {$well1 - 1.0}] $top
+    tap n [expr {$well0 + 1.0}] [expr {$well1 - 1.0}] $bottom
+
+    # Magic's LU.3 wants every P-diff within 15 um of an N-tap, which the
+    # 40 um fingers miss from the strips above and below, so a tap column
+    # also runs between every pair of units.
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$x0 + ($k - 0.5) * $pitch}]
+        vwire nsubdiff     $x $bottom $top 0.6
+        vwire locali       $x $bottom $top 0.5
+        vwire nsubdiffcont $x [expr {$bottom + 0.7}] [expr {$top - 0.7}] 0.17
+    }
+    foreach x [list [expr {$well0 + 1.45}] [expr {$well1 - 1.45}]] {
+        vwire metal1 $x $bottom [expr {$top + 0.4}] 0.5
+    }
+
+    # units and their straps
+    set bus0 [expr {$x0 + $pitch / 2.0}]
+    set bus1 [expr {$x1 - $pitch / 2.0}]
+    set nets {}
+    foreach kind [lsort -unique $units($row)] {
+        if {$kind ne "d"} { lappend nets $pmos_source($kind) $pmos_drain($kind) }
+    }
+    foreach net $nets {
+        hwire metal2 $bus0 $bus1 [expr {$y + $bus_height($net)}] 0.8
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set x    [expr {$x0 + $k * $pitch}]
+        set kind [lindex $units($row) $k]
+        place ${row}_$k $row $x $y
+        if {$kind eq "d"} {
+            rect metal1 [expr {$x - $strip - 0.115}] [expr {$y - $gate_side * ($half - 0.1)}] \
+                [expr {$x + $strip + 0.115}] [expr {$y - $gate_side * ($half + 2.0)}]
+            continue
+        }
+        via [expr {$x - $strip}] [expr {$y + $bus_height($pmos_source($kind))}]
+        via [expr {$x + $strip}] [expr {$y + $bus_height($pmos_drain($kind))}]
+    }
+
+    # common gate along the contacts
+    set gate0 [expr {$x0 + $pitch - $l($row) / 2.0 + 0.02}]
+    set gate1 [expr {$x1 - $pitch + $l($row) / 2.0 - 0.02}]
+    set gate  [expr {$y + $gate_side * ($half + 0.42)}]
+    hwire metal1 $gate0 $gate1 $gate 0.43
+
+    foreach key {pitch x0 x1 top bottom well0 well1 bus0 bus1 gate0 gate1 gate} {
+        set pmos($row,$key) [set $key]
+    }
+}
+
 load bandgap_core
 units microns
 box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
-# PMOS row
+# PMOS rows
 # ------------------------------------------------------------------------------
 
-set row_y    100.0
-set row_x0   13.0
-set pitch    [expr {$l(pmos) + 2.0}]
-set strip    [expr {$l(pmos) / 2.0 + 0.145}]
-set gate_y   [expr {$w(pmos) / 2.0 + 0.205}]
-set units    [llength $pmos_row]
-set row_x1   [expr {$row_x0 + ($units - 1) * $pitch}]
-
-# well and taps above and below
-set tap_top  [expr {$row_y + $w(pmos) / 2.0 + 2.0}]
-set tap_bot  [expr {$row_y - $w(pmos) / 2.0 - 2.0}]
-set well_x0  [expr {$row_x0 - $pitch / 2.0 - 2.0}]
-set well_x1  [expr {$row_x1 + $pitch / 2.0 + 2.0}]
-rect nwell $well_x0 [expr {$tap_bot - 2.0}] $well_x1 [expr {$tap_top + 2.0}]
-tap n [expr {$well_x0 + 1.0}] [expr {$well_x1 - 1.0}] $tap_top
-tap n [expr {$well_x0 + 1.0}] [expr {$well_x1 - 1.0}] $tap_bot
-
-# Magic's LU.3 wants every P-diff within 15 um of an N-tap, which the 40 um
-# fingers miss from the rows above and below, so a tap column also runs
-# between every pair of units. Their local interconnect joins both rows.
-for {set k 0} {$k <= $units} {incr k} {
-    set x [expr {$row_x0 + ($k - 0.5) * $pitch}]
-    vwire nsubdiff     $x $tap_bot $tap_top 0.6
-    vwire locali       $x $tap_bot $tap_top 0.5
-    vwire nsubdiffcont $x [expr {$tap_bot + 0.7}] [expr {$tap_top - 0.7}] 0.17
-}
-foreach x [list [expr {$well_x0 + 1.45}] [expr {$well_x1 - 1.45}]] {
-    vwire metal1 $x $tap_bot [expr {$tap_top + 0.4}] 0.5
-}
-
-# units and their straps
-set pbus_x0 [expr {$row_x0 + $pitch / 2.0}]
-set pbus_x1 [expr {$row_x1 - $pitch / 2.0}]
-foreach net [array names pmos_bus] {
-    hwire metal2 $pbus_x0 $pbus_x1 [expr {$row_y + $pmos_bus($net)}] 0.8
-}
-for {set k 0} {$k < $units} {incr k} {
-    set x    [expr {$row_x0 + $k * $pitch}]
-    set kind [lindex $pmos_row $k]
-    place mp_$k pmos $x $row_y
-    if {$kind eq "d"} {
-        # dummy gate, source and drain on the lower tap
-        rect metal1 [expr {$x - $strip - 0.115}] $tap_bot \
-            [expr {$x + $strip + 0.115}] [expr {$row_y - $w(pmos) / 2.0 + 0.1}]
-        continue
-    }
-    via1 [expr {$x - $strip}] [expr {$row_y + $pmos_bus($pmos_source($kind))}]
-    via1 [expr {$x + $strip}] [expr {$row_y + $pmos_bus($pmos_drain($kind))}]
-}
-
-# common gate along the top contacts
-set gate_x0 [expr {$row_x0 + $pitch - $l(pmos) / 2.0 + 0.02}]
-set gate_x1 [expr {$row_x1 - $pitch + $l(pmos) / 2.0 - 0.02}]
-rect metal1 $gate_x0 [expr {$row_y + $gate_y}] $gate_x1 [expr {$row_y + $gate_y + 0.43}]
+# The bias row runs under the degeneration array and the source row, and
+# the two wells meet.
+set bias_y    40.0
+set source_y  [expr {$bias_y + $w(bias) + 8.0}]
+pmos_row bias $bias_y 20.0 1
 
 # ------------------------------------------------------------------------------
 # Degeneration array
 # ------------------------------------------------------------------------------
 
-# Neighbouring segments of one source join in metal1. A strap that has to
-# pass a pair of the other source's segments runs in metal2.
+# Left to right: the supply riser on the bias row's end strap, the supply
+# spine, the array, and the column where both source lines drop to the
+# source row.
+set riser_x    [expr {$pmos(bias,well0) + 1.45}]
+set spine_x    [expr {$riser_x + 2.5}]
 set rdeg_pitch [expr {$w(rdeg) + 0.48}]
 set rdeg_n     [llength $rdeg_row]
 set rdeg_half  [array_half rdeg $rdeg_n]
-set rdeg_mid   [expr {$well_x1 + 4.0 + $rdeg_half}]
-set rdeg_y     [expr {$row_y - 2.0}]
+set rdeg_mid   [expr {$spine_x + 1.5 + $rdeg_half}]
+set rdeg_y     $source_y
 set head       [expr {$l(rdeg) / 2.0 + 1.0}]
 set ring       [expr {$l(rdeg) / 2.0 + 2.645}]
-set vdd_y      [expr {$tap_top + 0.175}]
+set lane       14.0
+set drop_x     [expr {$rdeg_mid + $rdeg_half + 2.0}]
 place rdeg rdeg $rdeg_mid $rdeg_y nx $rdeg_n guard 1
 
 proc rdeg_x {p} {
@@ -197,62 +231,109 @@ proc rdeg_x {p} {
     return [expr {$rdeg_mid + ($p - ($rdeg_n - 1) / 2.0) * $rdeg_pitch}]
 }
 
-# chain each source from vdd, alternating bottom and top heads
-foreach source {1 2} {
+# Each source is chained through its segments in order, RS1 from the left
+# starting on the bottom heads and RS2 from the right starting on the top
+# heads. Neighbours join in metal 1 on their heads, and a link that passes
+# the other source's heads is a metal 2 strap. Each chain has both ends on
+# one side (RS1 on top, RS2 below), and its left end takes the supply and
+# its right end the source line.
+foreach source {1 2} first_side {-1 1} {
     set chain {}
     for {set p 0} {$p < $rdeg_n} {incr p} {
         if {[lindex $rdeg_row $p] eq $source} { lappend chain $p }
     }
-    set first($source) [lindex $chain 0]
-    set last($source)  [lindex $chain end]
+    if {$source == 2} { set chain [lreverse $chain] }
+    set side $first_side
     for {set i 0} {$i < [llength $chain] - 1} {incr i} {
         set p0 [lindex $chain $i]
         set p1 [lindex $chain [expr {$i + 1}]]
-        set y  [expr {$i % 2 == 0 ? $rdeg_y - $head : $rdeg_y + $head}]
-        if {$p1 - $p0 == 1} {
+        set y  [expr {$rdeg_y + $side * $head}]
+        if {abs($p1 - $p0) == 1} {
             hwire metal1 [rdeg_x $p0] [rdeg_x $p1] $y 0.6
         } else {
-            via1 [rdeg_x $p0] $y
-            via1 [rdeg_x $p1] $y
+            via [rdeg_x $p0] $y
+            via [rdeg_x $p1] $y
             hwire metal2 [rdeg_x $p0] [rdeg_x $p1] $y 0.6
         }
+        set side [expr {-$side}]
     }
+    set ends [lsort -integer [list [lindex $chain 0] [lindex $chain end]]]
+    set end_side([lindex $ends 0]) [expr {-$first_side}]
+    set end_side([lindex $ends 1]) [expr {-$first_side}]
+    set supply_end($source) [lindex $ends 0]
+    set source_end($source) [lindex $ends 1]
 }
 
-# supply heads up to the line from the upper well tap
-hwire metal1 [rdeg_x $first(1)] [rdeg_x $first(2)] [expr {$rdeg_y + $head}] 0.6
-vwire metal1 [expr {([rdeg_x $first(1)] + [rdeg_x $first(2)]) / 2.0}] \
-    [expr {$rdeg_y + $head}] $vdd_y 1.0
+# Supply and source lines, all in metal 3 from a via stack on the head to a
+# lane outside the guard ring. RS1's supply lane is two pitches longer than
+# RS2's and its source lane two pitches shorter, so both sources see the
+# same length of metal 3 and the same vias.
+foreach source {1 2} {
+    foreach p [list $supply_end($source) $source_end($source)] {
+        set y0 [expr {$rdeg_y + $end_side($p) * $head}]
+        set y1 [expr {$rdeg_y + $end_side($p) * $lane}]
+        via [rdeg_x $p] $y0 1 3
+        vwire metal3 [rdeg_x $p] $y0 $y1 1.0
+    }
+    set y [expr {$rdeg_y + $end_side($supply_end($source)) * $lane}]
+    hwire metal3 [expr {$spine_x - 0.5}] [expr {[rdeg_x $supply_end($source)] + 0.5}] $y 1.0
+    set y [expr {$rdeg_y + $end_side($source_end($source)) * $lane}]
+    hwire metal3 [expr {[rdeg_x $source_end($source)] - 0.5}] [expr {$drop_x + 0.5}] $y 1.0
+}
+
+# supply spine, fed at its centre from the bias row's upper strip
+vwire metal3 $spine_x [expr {$rdeg_y - $lane - 0.5}] [expr {$rdeg_y + $lane + 0.5}] 1.0
+vwire metal1 $riser_x $pmos(bias,top) [expr {$rdeg_y + 0.5}] 1.0
+hwire metal1 [expr {$riser_x - 0.5}] $spine_x $rdeg_y 1.0
+via $spine_x $rdeg_y 1 3
 
 # Dummies are shorted head to head and tied to the guard ring, which is
 # ground through the substrate.
 foreach p [list 0 [expr {$rdeg_n - 1}]] {
-    vwire metal1 [rdeg_x $p] [expr {$rdeg_y + $head}] [expr {$rdeg_y - $ring - 0.2}] 1.0
     set x [rdeg_x $p]
+    vwire metal1 $x [expr {$rdeg_y + $head}] [expr {$rdeg_y - $ring - 0.2}] 1.0
     rect mcon [expr {$x - 0.085}] [expr {$rdeg_y - $ring - 0.085}] \
         [expr {$x + 0.085}] [expr {$rdeg_y - $ring + 0.085}]
 }
 
-# sources from the PMOS buses
-foreach source {1 2} net {s1 s2} {
-    set x   [rdeg_x $last($source)]
-    set bus [expr {$row_y + $pmos_bus($net)}]
-    hwire metal2 $pbus_x1 $x $bus 0.8
-    via1 $x [expr {$rdeg_y + $head}]
-    via2 $x [expr {$rdeg_y + $head}]
-    via2 $x $bus
-    vwire metal3 $x [expr {$rdeg_y + $head}] $bus 0.6
+# ------------------------------------------------------------------------------
+# Source row
+# ------------------------------------------------------------------------------
+
+set source_x0 [expr {$drop_x + 2.0 + 2.0 + ($l(source) + 2.0) / 2.0}]
+pmos_row source $source_y $source_x0 -1
+
+# source lines down to the buses
+foreach net {s1 s2} {
+    set side [expr {$bus_height($net) > 0 ? 1 : -1}]
+    set bus  [expr {$source_y + $bus_height($net)}]
+    vwire metal3 $drop_x [expr {$source_y + $side * ($lane + 0.5)}] $bus 1.0
+    via $drop_x $bus 2 3
+    hwire metal2 [expr {$drop_x - 0.3}] $pmos(source,bus0) $bus 0.8
 }
 
+# end straps down to the bias row's upper strip
+foreach x [list [expr {$pmos(source,well0) + 1.45}] [expr {$pmos(source,well1) - 1.45}]] {
+    vwire metal1 $x $pmos(bias,top) $pmos(source,bottom) 0.5
+}
+
+# gate bridge between the two gate lines
+set bridge_x [expr {$pmos(source,gate0) + 1.0}]
+via $bridge_x $pmos(source,gate)
+via $bridge_x $pmos(bias,gate)
+vwire metal2 $bridge_x $pmos(bias,gate) $pmos(source,gate) 0.4
+
 # ------------------------------------------------------------------------------
-# Bias legs, mirror and PNP array
+# Bias legs and mirror
 # ------------------------------------------------------------------------------
 
-set side_x [expr {$rdeg_mid + $rdeg_half + 4.0}]
+set pbus_x1 $pmos(bias,bus1)
+set vdd_y   [expr {$pmos(bias,top) + 0.175}]
+set side_x  [expr {max($pmos(bias,well1), $pmos(source,well1)) + 4.0}]
 set side_x1 [expr {$side_x + $l(rsa) + 5.82}]
 
 # supply line along the top
-hwire metal1 [expr {$well_x1 - 1.5}] $side_x1 $vdd_y 0.55
+hwire metal1 [expr {$pmos(bias,well1) - 1.5}] $side_x1 $vdd_y 0.55
 
 # MPA leg, two segments laid across the top of the column
 set rsa_pitch [expr {$w(rsa) + 0.48}]
@@ -265,11 +346,10 @@ set lower [expr {$rsa_y - $rsa_pitch / 2.0}]
 set sa_x  [expr {$rsa_x - $rsa_end}]
 vwire metal1 [expr {$rsa_x + $rsa_end}] $lower $upper 0.6
 vwire metal1 $sa_x $upper $vdd_y 0.3
-set bus [expr {$row_y + $pmos_bus(sa)}]
+set bus [expr {$bias_y + $bus_height(sa)}]
 hwire metal2 $pbus_x1 $sa_x $bus 0.8
-via1 $sa_x $lower
-via2 $sa_x $lower
-via2 $sa_x $bus
+via $sa_x $lower 1 3
+via $sa_x $bus 2 3
 vwire metal3 $sa_x $lower $bus 0.6
 
 # NMOS mirror, its nbias bus in line with the PMOS one
@@ -279,7 +359,7 @@ set n_gate   [expr {$w(nmos) / 2.0 + 0.16}]
 set n_units  [llength $nmos_row]
 set n_x0     [expr {$side_x + 4.0 + $n_pitch / 2.0}]
 set n_x1     [expr {$n_x0 + ($n_units - 1) * $n_pitch}]
-set n_y      [expr {$row_y + $pmos_bus(nbias) - $nmos_bus(nbias)}]
+set n_y      [expr {$bias_y + $bus_height(nbias) - $nmos_bus(nbias)}]
 set n_tap    [expr {$n_y - $w(nmos) / 2.0 - 2.0}]
 set n_left   [expr {$n_x0 - $n_pitch / 2.0 - 1.0}]
 set n_right  [expr {$n_x1 + $n_pitch / 2.0}]
@@ -287,23 +367,23 @@ set n_right  [expr {$n_x1 + $n_pitch / 2.0}]
 foreach net [array names nmos_bus] {
     hwire metal2 $n_left $n_right [expr {$n_y + $nmos_bus($net)}] 0.8
 }
-hwire metal2 $pbus_x1 $n_left [expr {$row_y + $pmos_bus(nbias)}] 0.8
+hwire metal2 $pbus_x1 $n_left [expr {$bias_y + $bus_height(nbias)}] 0.8
 for {set k 0} {$k < $n_units} {incr k} {
     set x    [expr {$n_x0 + $k * $n_pitch}]
     set kind [lindex $nmos_row $k]
     place mn_$k nmos $x $n_y
-    via1 [expr {$x - $n_strip}] [expr {$n_y + $nmos_bus(vss)}]
+    via [expr {$x - $n_strip}] [expr {$n_y + $nmos_bus(vss)}]
     if {$kind eq "d"} {
         # dummy gate tied to its source and drain
         rect metal1 [expr {$x - $n_strip - 0.115}] [expr {$n_y + $w(nmos) / 2.0 - 0.1}] \
             [expr {$x + $n_strip + 0.115}] [expr {$n_y + $n_gate + 0.23}]
-        via1 [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(vss)}]
+        via [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(vss)}]
     } elseif {$kind eq "n"} {
-        via1 [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(nbias)}]
+        via [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(nbias)}]
         rect metal1 [expr {$x + $n_strip - 0.115}] [expr {$n_y + $w(nmos) / 2.0 - 0.1}] \
             [expr {$x + $n_strip + 0.115}] [expr {$n_y + $n_gate + 0.1}]
     } else {
-        via1 [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(amp_bias)}]
+        via [expr {$x + $n_strip}] [expr {$n_y + $nmos_bus(amp_bias)}]
     }
 }
 rect metal1 [expr {$n_x0 + $n_pitch - $l(nmos) / 2.0 + 0.02}] [expr {$n_y + $n_gate}] \
@@ -311,7 +391,7 @@ rect metal1 [expr {$n_x0 + $n_pitch - $l(nmos) / 2.0 + 0.02}] [expr {$n_y + $n_g
 
 # substrate tap under the mirror, tied to its vss bus
 tap p [expr {$n_left - 0.5}] [expr {$n_right + 0.5}] $n_tap
-via1 [expr {$n_left + 0.3}] [expr {$n_y + $nmos_bus(vss)}]
+via [expr {$n_left + 0.3}] [expr {$n_y + $nmos_bus(vss)}]
 vwire metal1 [expr {$n_left + 0.3}] [expr {$n_y + $nmos_bus(vss)}] $n_tap 0.5
 
 # MPB leg, seven segments from vdd to sb
@@ -330,34 +410,46 @@ for {set q 0} {$q < $rsb_n - 1} {incr q} {
     hwire metal1 $rsb_xq($q) $rsb_xq([expr {$q + 1}]) $y 0.6
 }
 set top  [expr {$rsb_y + $rsb_head}]
-via1 $rsb_xq(0) $top
-via2 $rsb_xq(0) $top
-via1 $rsb_xq(0) $vdd_y
-via2 $rsb_xq(0) $vdd_y
+via $rsb_xq(0) $top 1 3
+via $rsb_xq(0) $vdd_y 1 3
 vwire metal3 $rsb_xq(0) $top $vdd_y 0.6
 set end  [expr {$rsb_n - 1}]
 set sb_y [expr {$rsb_y + ($rsb_n % 2 == 1 ? -$rsb_head : $rsb_head)}]
-set bus  [expr {$row_y + $pmos_bus(sb)}]
+set bus  [expr {$bias_y + $bus_height(sb)}]
 hwire metal2 $pbus_x1 $rsb_xq($end) $bus 0.8
-via1 $rsb_xq($end) $sb_y
-via2 $rsb_xq($end) $sb_y
-via2 $rsb_xq($end) $bus
+via $rsb_xq($end) $sb_y 1 3
+via $rsb_xq($end) $bus 2 3
 vwire metal3 $rsb_xq($end) $sb_y $bus 0.6
 
-# The kit cell is 3.98 um square and steps at 3.72 um, so neighbours share
-# their collector ring. Every emitter takes a metal2 stub to the right, of
-# one length for each net, then a metal3 track of its net down to the bus.
-# Both nets have a track in every column to keep the array symmetric.
-set pnp_step 3.72
-set pnp_x0   [expr {$rsb_x + [array_half rsb $rsb_n] + 4.0}]
-set pnp_y0   [expr {$n_tap - 3.0 - 3 * $pnp_step}]
-array set track {c 1.5  a 2.5}
-array set bus_y [list c [expr {$pnp_y0 - 2.0}] a [expr {$pnp_y0 - 3.5}]]
-set top_y  [expr {$pnp_y0 + 3 * $pnp_step}]
-set ground [expr {$pnp_x0 + 3 * $pnp_step + 1.2}]
+# ------------------------------------------------------------------------------
+# PNP array
+# ------------------------------------------------------------------------------
 
-for {set row 0} {$row < 3} {incr row} {
-    for {set col 0} {$col < 3} {incr col} {
+# The kit cell is 3.98 um square and steps at 3.72 um, so neighbours share
+# their collector ring. Every emitter gets the same metal 2 bar across the
+# a and c tracks of its column, and only the via 2 at one end of the bar
+# picks the net, so the metal over every unit is alike.
+set pnp_step  3.72
+set pnp_n     [llength $emitter_net]
+set pnp_size  [expr {($pnp_n - 1) * $pnp_step + 3.98}]
+
+# The kit cell's p+ implant fills its square, so the ring sits 0.8 um off
+# the array to keep the implants 0.38 um apart (psdm.1 in KLayout).
+set ring_inset 2.1
+set ring_x0   [expr {$rsb_x + [array_half rsb $rsb_n] + 4.0}]
+set ring_size [expr {$pnp_size + 2 * $ring_inset}]
+set ring_y1   [expr {$n_tap - 2.0}]
+set ring_y0   [expr {$ring_y1 - $ring_size}]
+set ring_x1   [expr {$ring_x0 + $ring_size}]
+set pnp_x0    [expr {$ring_x0 + $ring_inset}]
+set pnp_y0    [expr {$ring_y0 + $ring_inset}]
+set pnp_y1    [expr {$pnp_y0 + $pnp_size}]
+array set bus_y [list c [expr {$ring_y0 - 1.0}] a [expr {$ring_y0 - 2.2}]]
+
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+
+for {set row 0} {$row < $pnp_n} {incr row} {
+    for {set col 0} {$col < $pnp_n} {incr col} {
         set ex [expr {$pnp_x0 + $col * $pnp_step + 1.99}]
         set ey [expr {$pnp_y0 + $row * $pnp_step + 1.99}]
         place q_${col}_$row pnp $ex $ey
@@ -366,51 +458,66 @@ for {set row 0} {$row < 3} {incr row} {
         rect locali [expr {$ex - 0.29}] [expr {$ey + 0.96}] [expr {$ex + 0.29}] [expr {$ey + 1.43}]
         rect mcon   [expr {$ex - 0.085}] [expr {$ey + 1.11}] [expr {$ex + 0.085}] [expr {$ey + 1.28}]
 
-        # emitter strap
+        # emitter bar
+        via $ex $ey
+        hwire metal2 [expr {$ex + $track(a) - 0.2}] [expr {$ex + $track(c) + 0.2}] $ey 0.4
         set net [lindex $emitter_net $row $col]
-        via1 $ex $ey
-        hwire metal2 [expr {$ex - 0.3}] [expr {$ex + $track($net) + 0.3}] $ey 0.6
-        via2 [expr {$ex + $track($net)}] $ey
+        if {$net eq "d"} {
+            vwire metal1 $ex $ey [expr {$ey + 1.195}] 0.4
+        } else {
+            via [expr {$ex + $track($net)}] $ey 2 3
+        }
     }
-    # bases to the ground spine
+    # bases and collectors to both sides of the ring
     set gy [expr {$pnp_y0 + $row * $pnp_step + 3.185}]
-    hwire metal1 [expr {$pnp_x0 + 1.5}] $ground $gy 0.4
+    hwire metal1 [expr {$ring_x0 + 0.8}] [expr {$ring_x1 - 0.8}] $gy 0.4
 }
-vwire metal1 $ground [expr {$pnp_y0 + 2.985}] $n_tap 0.5
 
-# tracks down to the buses
-for {set col 0} {$col < 3} {incr col} {
+# tracks of both nets in every column, down to the buses
+for {set col 0} {$col < $pnp_n} {incr col} {
     set ex [expr {$pnp_x0 + $col * $pnp_step + 1.99}]
-    foreach net {c a} {
+    foreach net {a c} {
         set tx [expr {$ex + $track($net)}]
-        vwire metal3 $tx $top_y $bus_y($net) 0.4
-        via2 $tx $bus_y($net)
+        vwire metal3 $tx $pnp_y1 $bus_y($net) 0.4
+        via $tx $bus_y($net) 2 3
     }
 }
-set qbus_x0 [expr {$pnp_x0 + 1.99 + $track(c) - 0.5}]
-set qbus_x1 [expr {$pnp_x0 + 2 * $pnp_step + 1.99 + $track(a) + 0.5}]
+set qbus_x0 [expr {$pnp_x0 + 1.99 + $track(a) - 0.5}]
+set qbus_x1 [expr {$pnp_x0 + ($pnp_n - 1) * $pnp_step + 1.99 + $track(c) + 0.5}]
 foreach net {c a} {
     hwire metal2 $qbus_x0 $qbus_x1 $bus_y($net) 0.6
 }
+
+# The vss port is a pad right of the mirror's strip. The ring returns to it
+# on a line of its own, so the substrate current of the array does not
+# flow through the mirror's strip.
+set pad_x [expr {max($n_right, $ring_x1) + 3.0}]
+set pad_y [expr {$n_tap + 0.175}]
+rect metal1 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+hwire metal1 [expr {$n_right + 0.2}] $pad_x $pad_y 0.55
+hwire metal1 [expr {$ring_x1 - 1.1}] [expr {$pad_x + 0.5}] [expr {$ring_y1 - 0.9}] 1.0
+vwire metal1 $pad_x [expr {$ring_y1 - 1.4}] $pad_y 1.0
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-pin vdd      metal1 [expr {$well_x0 + 1.2}] [expr {$tap_bot - 0.1}] [expr {$well_x0 + 1.7}] [expr {$tap_bot + 0.45}]
-pin vss      metal1 [expr {$n_left}] [expr {$n_tap - 0.1}] [expr {$n_left + 1.0}] [expr {$n_tap + 0.45}]
-pin pgate    metal1 $gate_x0 [expr {$row_y + $gate_y}] [expr {$gate_x0 + 1.0}] [expr {$row_y + $gate_y + 0.43}]
+set x [expr {$pmos(bias,well0) + 1.2}]
+pin vdd      metal1 $x [expr {$pmos(bias,bottom) - 0.1}] [expr {$x + 0.5}] [expr {$pmos(bias,bottom) + 0.45}]
+pin vss      metal1 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+set y $pmos(source,gate)
+pin pgate    metal1 $pmos(source,gate0) [expr {$y - 0.215}] [expr {$pmos(source,gate0) + 1.0}] [expr {$y + 0.215}]
 foreach net {x1 x2} {
-    set y [expr {$row_y + $pmos_bus($net)}]
-    pin $net metal2 $pbus_x0 [expr {$y - 0.4}] [expr {$pbus_x0 + 1.0}] [expr {$y + 0.4}]
+    set y [expr {$source_y + $bus_height($net)}]
+    pin $net metal2 $pmos(source,bus0) [expr {$y - 0.4}] [expr {$pmos(source,bus0) + 1.0}] [expr {$y + 0.4}]
 }
 foreach net {a c} {
     pin $net metal2 $qbus_x0 [expr {$bus_y($net) - 0.3}] [expr {$qbus_x0 + 0.6}] [expr {$bus_y($net) + 0.3}]
 }
 set y [expr {$n_y + $nmos_bus(amp_bias)}]
 pin amp_bias metal2 $n_left [expr {$y - 0.4}] [expr {$n_left + 1.0}] [expr {$y + 0.4}]
-set y [expr {$row_y + $pmos_bus(ibias)}]
-pin ibias    metal2 $pbus_x0 [expr {$y - 0.4}] [expr {$pbus_x0 + 1.0}] [expr {$y + 0.4}]
+set y [expr {$bias_y + $bus_height(ibias)}]
+pin ibias    metal2 $pmos(bias,bus0) [expr {$y - 0.4}] [expr {$pmos(bias,bus0) + 1.0}] [expr {$y + 0.4}]
 
 select top cell
 gds write bandgap_core

@@ -37,6 +37,20 @@ proc via {x y {from 1} {to 2}} {
     }
 }
 
+# Substrate or well tap strip, metal on its upper half
+proc tap {kind x0 x1 y} {
+    if {$kind eq "n"} {
+        set diff nsubdiff ; set cont nsubdiffcont
+    } else {
+        set diff psubdiff ; set cont psubdiffcont
+    }
+    rect $diff    $x0 [expr {$y - 0.65}] $x1 [expr {$y + 0.65}]
+    rect locali   [expr {$x0 + 0.2}] [expr {$y - 0.45}] [expr {$x1 - 0.2}] [expr {$y + 0.45}]
+    rect $cont    [expr {$x0 + 0.3}] [expr {$y - 0.35}] [expr {$x1 - 0.3}] [expr {$y - 0.18}]
+    rect metal1   [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.45}]
+    rect mcon     [expr {$x0 + 0.3}] [expr {$y + 0.1}] [expr {$x1 - 0.3}] [expr {$y + 0.27}]
+}
+
 # ------------------------------------------------------------------------------
 # Generated devices
 # ------------------------------------------------------------------------------
@@ -82,4 +96,46 @@ proc column {name j} {
 proc finger {name k} {
     lassign $::size($name) generator w l
     expr {[column $name $k] + ($l + 0.29) / 2.0}
+}
+
+# ------------------------------------------------------------------------------
+# Placement and ports
+# ------------------------------------------------------------------------------
+
+# Generate a kit device as instance (name), turned clockwise by (turn)
+# degrees and centred on (x, y).
+proc place_device {name generator turn x y args} {
+    select clear
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    if {$turn != 0} { clockwise $turn }
+    select clear
+    centre_on $name $x $y
+}
+
+proc centre_on {name x y} {
+    lassign [bounds $name] x0 y0 x1 y1
+    set dx [expr {round(($x - ($x0 + $x1) / 2.0) * 200) / 200.0}]
+    set dy [expr {round(($y - ($y0 + $y1) / 2.0) * 200) / 200.0}]
+    select cell $name
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um }
+    select clear
+}
+
+# label on a small box of (layer) at (x, y), made port (index)
+proc label_port {name index layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.4 0 0 0 c $layer
+    port make $index
+}
+
+# Via stack through metal 3, which is grown to its minimum area (0.24 um2)
+# where the stack only passes through it.
+proc via_through {x y from to} {
+    via $x $y $from $to
+    if {$from < 3 && $to > 3} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
 }

@@ -1,651 +1,570 @@
 # ------------------------------------------------------------------------------
-# trim_ladder.tcl   Magic layout of the PTAT gain ladder
+# trim_ladder.tcl   Resistor array, tap tree and filter of the ladder
 # ------------------------------------------------------------------------------
-#
-# Usage: magic -dnull -noconsole -rcfile sky130A.magicrc trim_ladder.tcl
-# Writes trim_ladder.gds into the working folder.
-
-units microns
-snap internal
-drc off
 
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 
-set unit_length       10.85
-set adjust_length     2.36
-set step_length       2.4
+set resistor          sky130_fd_pr__res_high_po_2p85
+set unit_length       10.88
+set adjust_length     1.68
+set step_length       2.3
 set unit_count        25
 set step_count        31
 set r1_count          4
 
-set switch_n_width    1.0
-set switch_p_width    2.0
-set inverter_n_width  0.42
-set inverter_p_width  0.84
-
-# resistor array
-set pitch             1.17     ;# segment pitch of the generator's nx arrays
-set head              2.08     ;# poly beyond the body at each end
-set ring_gap          0.9      ;# poly to guard ring
-set ring_width        0.41
-set wire_width        0.2
-
-# tap selector, offsets from the column's join line
-set column_pitch      9.52
-set vss_offset        0.7
-set far_n_offset      1.5
-set near_n_offset     2.05
-set n_offset          2.96
-set middle_offset     4.235
-set p_offset          4.51
-set near_p_offset     7.42
-set far_p_offset      7.97
-set vdd_offset        8.77
-set gate_reach        0.36     ;# diffusion edge to gate contact centre
-set line_width        0.26
-set drain_offset      0.22     ;# row centre to source and drain lines
-
-# tap filter
+#                     generator                 w      turn
+set mos(switch_n)     {sky130_fd_pr__nfet_01v8  1.0    270}
+set mos(switch_p)     {sky130_fd_pr__pfet_01v8  2.0    90 }
+set mos(inverter_n)   {sky130_fd_pr__nfet_01v8  0.42   270}
+set mos(inverter_p)   {sky130_fd_pr__pfet_01v8  0.84   90 }
+set mos_length        0.15
+set level_count       5
 set cap_size          100.0
-set cap_margin        1.2      ;# cell edge to the MIM, room for the node a via
-set island_gap        1.6      ;# MIM to the metal 3 island of vtap
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
+# spacings
+set segment_space     0.48     ;# between resistor bodies
+set pair_gap          0.6      ;# end to end in a row of two steps
+set pad_inset         1.08     ;# cell end to the middle of its head pad
+set lane_start        0.8
+set lane_pitch        0.8
+set channel_pitch     0.8
+set line_pitch        0.8
+set middle_gap        2.0      ;# NMOS to PMOS ring in a tree row
 
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
+# The generator draws the diffusion of a one-gate device off centre, away
+# from its gate contact. Shift and gate reach per type, from the kit cells.
+array set diffusion_shift {n 0.155  p 0.18}
+array set gate_reach      {n 0.275  p 0.32}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# box of half sizes around a centre
-proc patch {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
-        [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Magic draws a via with its minimum enclosure. The pads are 0.32 along the
-# wire that they end and 0.26 across it, so that lines 0.44 apart keep their
-# spacing.
-proc via1 {x y {m1 h} {m2 h}} {
-    patch via1 $x $y 0.13 0.13
-    if {$m1 eq "h"} { patch m1 $x $y 0.16 0.13 } else { patch m1 $x $y 0.13 0.16 }
-    if {$m2 eq "h"} { patch m2 $x $y 0.16 0.13 } else { patch m2 $x $y 0.13 0.16 }
-}
-
-proc mcon {x y {m1 h}} {
-    patch li $x $y 0.085 0.085
-    patch mcon $x $y 0.085 0.085
-    if {$m1 eq "h"} { patch m1 $x $y 0.145 0.115 } else { patch m1 $x $y 0.115 0.145 }
-}
-
-proc via2 {x y} {
-    patch m2 $x $y 0.2 0.2
-    patch via2 $x $y 0.14 0.14
-    patch m3 $x $y 0.2 0.2
-}
-
-proc via3 {x y} {
-    patch m3 $x $y 0.2 0.2
-    patch via3 $x $y 0.16 0.16
-    patch m4 $x $y 0.2 0.2
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-}
-
-# ------------------------------------------------------------------------------
-# Resistor segments
-# ------------------------------------------------------------------------------
-
-# Each length is one generator cell, placed turned so that the segments lie
-# along x and stack in y.
-proc segment_cell {name length} {
-    units internal
-    set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
-        [list w 0.69 l $length guard 0]]
-    set parameters [sky130::sky130_fd_pr__res_high_po_0p69_check $parameters]
-    load $name
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__res_high_po_0p69_draw $parameters
-    units microns
-}
-
-segment_cell trim_ladder_unit $unit_length
-segment_cell trim_ladder_adjust $adjust_length
-segment_cell trim_ladder_step $step_length
+source [file join [file dirname [info script]] draw.tcl]
 
 load trim_ladder
 units microns
 snap internal
+drc off
 
-proc place {cell x y} {
-    getcell $cell 90 child 0 0 parent [grid $x] [grid $y]
-}
+proc snap5 {value} { expr {round($value * 200) / 200.0} }
 
 # ------------------------------------------------------------------------------
-# Array floorplan
+# Segment cells
 # ------------------------------------------------------------------------------
 
-# Rows count down from the top dummies, which line up in both stacks.
-proc row_y {row} {
-    global pitch
-    return [expr {-$row * $pitch}]
+# one probe of each length, for its bounding box
+foreach {kind length} [list unit $unit_length adjust $adjust_length step $step_length] {
+    place_device probe_$kind $resistor 90 0 0 l $length guard 0
+    lassign [bounds probe_$kind] x0 y0 x1 y1
+    set cell_length($kind) [expr {$x1 - $x0}]
+    set pitch [expr {$y1 - $y0 + $segment_space}]
+    select cell probe_$kind
+    delete
+}
+set half(unit)   [expr {$cell_length(unit) / 2.0}]
+set half(adjust) [expr {$cell_length(adjust) / 2.0}]
+set half(single) [expr {$cell_length(step) / 2.0}]
+set half(pair)   [expr {$cell_length(step) + $pair_gap / 2.0}]
+set half(dummy)  $half(pair)
+
+# ------------------------------------------------------------------------------
+# Array floor plan
+# ------------------------------------------------------------------------------
+
+# Three stacks of rows. The side stacks L and R hold units only and mirror
+# each other about the centre stack C. Each is a palindrome about the centre
+# line, so R1 and the side units of R2 and R2b are centred on it. C holds
+# the odd unit, the adjust segment and the steps of R2 (even rows) and R2b
+# (odd rows) in rows mirrored with R2 and R2b exchanged. Steps go two to a
+# row, so every row is centred on its stack.
+set pair_count   [expr {($step_count - 1) / 2}]
+set centre_rows  [expr {2 * ($pair_count + 3)}]
+set side_units   [expr {($unit_count - 1) / 2}]
+set side_r1      [expr {$r1_count / 2}]
+set side_rows    [expr {2 * $side_units + $side_r1}]
+set side_first   [expr {($centre_rows - $side_rows) / 2}]
+set side_half    [expr {$side_rows / 2}]
+if {$side_r1 % 2 || $side_rows % 2 || ($centre_rows - $side_rows) % 2} {
+    error "counts do not mirror about the centre line"
 }
 
-set unit_half [expr {$unit_length / 2.0 + $head}]
-set step_half [expr {$step_length / 2.0 + $head}]
-
-set unit_x  [expr {1.6 + $ring_width + $ring_gap + $unit_half}]
-set step_x  [expr {$unit_x + $unit_half + 2 * $ring_gap + $ring_width + $step_half}]
-
-# strap tracks, A outside B at both ends of either stack
-set unit_track(left,A)  [expr {$unit_x - $unit_length / 2.0 - 1.5}]
-set unit_track(left,B)  [expr {$unit_x - $unit_length / 2.0 - 0.5}]
-set unit_track(right,B) [expr {$unit_x + $unit_length / 2.0 + 0.5}]
-set unit_track(right,A) [expr {$unit_x + $unit_length / 2.0 + 1.5}]
-set step_track(left,A)  [expr {$step_x - $step_length / 2.0 - 1.5}]
-set step_track(left,B)  [expr {$step_x - $step_length / 2.0 - 0.5}]
-set step_track(right,B) [expr {$step_x + $step_length / 2.0 + 0.5}]
-set step_track(right,A) [expr {$step_x + $step_length / 2.0 + 1.5}]
-
-# Unit stack, from the bottom: dummy, R2 and R2b alternating, R1 at the
-# centre, R2b and R2 alternating, dummy.
-set unit_rows [expr {2 * $unit_count + $r1_count + 2}]
-set unit_kind {}
-for {set j 0} {$j < $unit_rows} {incr j} {
-    if {$j == 0 || $j == $unit_rows - 1} {
-        set kind D
-    } elseif {$j <= $unit_count} {
-        set kind [expr {$j % 2 ? "A" : "B"}]
-    } elseif {$j <= $unit_count + $r1_count} {
-        set kind R
+# side stacks, from the centre line outwards
+set half_pattern {}
+set r1_slots {}
+for {set k 0} {$k < $side_r1 / 2} {incr k} {
+    lappend r1_slots [expr {int(($k + 0.5) * $side_half / ($side_r1 / 2))}]
+}
+set next A
+for {set i 0} {$i < $side_half} {incr i} {
+    if {$i in $r1_slots} {
+        lappend half_pattern R
     } else {
-        set kind [expr {$j % 2 ? "A" : "B"}]
-    }
-    lappend unit_kind $kind
-}
-
-# unit chains as rows, in series order
-set chain(A) {}
-set chain(B) {}
-set chain(R) {}
-for {set j 1} {$j < $unit_rows - 1} {incr j} {
-    lappend chain([lindex $unit_kind $j]) [expr {$unit_rows - 1 - $j}]
-}
-# R1 from b, the end nearer the first R2b unit, to c
-foreach kind {A B R} {
-    if {[llength $chain($kind)] != ($kind eq "R" ? $r1_count : $unit_count)} {
-        error "unit chain $kind has [llength $chain($kind)] segments"
+        lappend half_pattern $next
+        set next [expr {$next eq "A" ? "B" : "A"}]
     }
 }
+foreach kind {A B R} { set side_row($kind) {} }
+for {set i 0} {$i < $side_half} {incr i} {
+    set kind [lindex $half_pattern $i]
+    lappend side_row($kind) [expr {$centre_rows / 2 + $i}] [expr {$centre_rows / 2 - 1 - $i}]
+}
+foreach kind {A B R} { set side_row($kind) [lsort -integer $side_row($kind)] }
+foreach stack {L R} {
+    for {set row $side_first} {$row < $side_first + $side_rows} {incr row} {
+        set segment_kind($stack,$row) unit
+    }
+    set segment_kind($stack,[expr {$side_first - 1}]) unit_dummy
+    set segment_kind($stack,[expr {$side_first + $side_rows}]) unit_dummy
+}
 
-# Step stack, from the top: dummy, R2b and R2 segments alternating from the
-# adjust pair on, dummy.
-set step_rows [expr {2 * ($step_count + 1) + 2}]
+# Centre stack. The R2 unit sits just above the centre line and its adjust
+# segment two rows below, which brings the centroids of R2 and R2b within
+# 0.13 um of each other at these lengths.
+set a_unit   [expr {$centre_rows / 2}]
+set a_adjust [expr {$centre_rows / 2 - 2}]
+set a_rows   [list $a_unit $a_adjust 0]
+for {set row 2} {$row < $centre_rows} {incr row 2} {
+    if {$row != $a_unit && $row != $a_adjust} { lappend a_rows $row }
+}
+set b_rows {}
+foreach row $a_rows { lappend b_rows [expr {$centre_rows - 1 - $row}] }
+foreach rows_name {a_rows b_rows} {
+    foreach row [set $rows_name] role {unit adjust single} {
+        set segment_kind(C,$row) [expr {$role eq "" ? "pair" : $role}]
+    }
+}
+set segment_kind(C,-1) dummy
+set segment_kind(C,$centre_rows) dummy
+
+# Chains as groups of rows in one stack, each with the side that its first
+# row is entered from. R2 runs from a, R2b and R1 from b.
+set chain(A) [list [list L left $side_row(A)] [list R left [lreverse $side_row(A)]] \
+    [list C right $a_rows]]
+set chain(B) [list [list L left $side_row(B)] [list R left [lreverse $side_row(B)]] \
+    [list C left $b_rows]]
+set chain(R) [list [list L left $side_row(R)] [list R right [lreverse $side_row(R)]]]
 
 # ------------------------------------------------------------------------------
-# Resistor segments and their straps
+# Lanes beside the stacks
 # ------------------------------------------------------------------------------
 
-for {set row 0} {$row < $unit_rows} {incr row} {
-    place trim_ladder_unit $unit_x [row_y $row]
-}
-for {set row 0} {$row < $step_rows} {incr row} {
-    if {$row == 1 || $row == 2} {
-        place trim_ladder_adjust $step_x [row_y $row]
-    } else {
-        place trim_ladder_step $step_x [row_y $row]
-    }
-}
-
-# Straps are metal 2 on the tracks, one via on each end pad.
-set strap_spans {}
-proc strap {x row1 row2} {
-    global strap_spans
-    set y1 [row_y $row1]
-    set y2 [row_y $row2]
-    via1 $x $y1 v v
-    via1 $x $y2 v v
-    vwire m2 $x [expr {min($y1, $y2) - 0.16}] [expr {max($y1, $y2) + 0.16}] 0.26
-    foreach {other low high} $strap_spans {
-        if {abs($other - $x) < 0.5 && min($row1, $row2) <= $high && max($row1, $row2) >= $low} {
-            error "straps overlap at x $x, rows $row1 and $row2"
+# A lane holds metal 2 straps and metal 3 risers that never share a row.
+proc lane {stack side low high} {
+    global lanes
+    set key $stack,$side
+    if {![info exists lanes($key)]} { set lanes($key) {} }
+    set index 0
+    foreach spans $lanes($key) {
+        set free 1
+        foreach {a b} $spans {
+            if {$low < $b + 0.6 && $high > $a - 0.6} { set free 0 }
         }
+        if {$free} { break }
+        incr index
     }
-    lappend strap_spans $x [expr {min($row1, $row2)}] [expr {max($row1, $row2)}]
+    if {$index == [llength $lanes($key)]} { lappend lanes($key) {} }
+    lset lanes($key) $index [concat [lindex $lanes($key) $index] $low $high]
+    return $index
 }
 
-# A chain's first segment enters at first_side, and the joints alternate
-# between the ends after it. Returns the side of the free end of the last one.
-proc serpentine {rows first_side tracks} {
-    upvar $tracks track
-    set side [expr {$first_side eq "left" ? "right" : "left"}]
-    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
-        strap $track($side) [lindex $rows $i] [lindex $rows [expr {$i + 1}]]
-        set side [expr {$side eq "left" ? "right" : "left"}]
+proc other {side} { expr {$side eq "left" ? "right" : "left"} }
+
+set straps {}
+set risers {}
+set ends {}
+set channels(top) 0
+set channels(bottom) 0
+foreach name {A B R} {
+    set previous {}
+    foreach group $chain($name) {
+        lassign $group stack side rows
+        if {$previous ne ""} {
+            lassign $previous from_stack from_side from_row
+            set row [lindex $rows 0]
+            set where [expr {$from_row > $centre_rows / 2.0 ? "top" : "bottom"}]
+            set far [expr {$where eq "top" ? 1e6 : -1e6}]
+            set channel [incr channels($where)]
+            lappend risers [list $from_stack $from_side $from_row \
+                [lane $from_stack $from_side {*}[lsort -real [list $from_row $far]]] $where $channel]
+            lappend risers [list $stack $side $row \
+                [lane $stack $side {*}[lsort -real [list $row $far]]] $where $channel]
+        }
+        foreach row $rows next [lrange $rows 1 end] {
+            set side [other $side]
+            if {$next ne ""} {
+                lassign [lsort -integer [list $row $next]] low high
+                lappend straps [list $name $stack $side $row $next [lane $stack $side $low $high]]
+            }
+        }
+        set previous [list $stack $side [lindex $rows end]]
     }
-    return $side
+    lappend ends [list $name {*}$previous]
 }
 
-foreach side {left right} {
-    set unit_a_track($side) $unit_track($side,A)
-    set unit_b_track($side) $unit_track($side,B)
-    set step_a_track($side) $step_track($side,A)
-    set step_b_track($side) $step_track($side,B)
+# b joins the first rows of R2b and R1, and a drops to the filter below
+set b_strap [list B L left [lindex $side_row(B) 0] [lindex $side_row(R) 0] \
+    [lane L left [lindex $side_row(B) 0] [lindex $side_row(R) 0]]]
+lappend straps $b_strap
+set a_lane [lane L left -1e6 [lindex $side_row(A) 0]]
+
+# Taps. Tap 2j is the middle of pair j and tap 2j+1 its far end, one gap
+# above, so the taps take one gap each going up the stack. Tap 0 and tap 1
+# sit on the straps either side of the single step.
+set single_row [lindex $a_rows 2]
+set taps [list [expr {$single_row + 0.5}] [expr {$single_row + 1.5}]]
+foreach row [lrange $a_rows 3 end] {
+    lappend taps [expr {$row + 0.5}] [expr {$row + 1.5}]
 }
-# R1 takes the B track on the right and the A track on the left, where the
-# R2 and R2b joints around it leave room.
-set r1_track(right) $unit_track(right,B)
-set r1_track(left)  $unit_track(left,A)
+set last_pair [lindex $a_rows end]
+set x1_side [lindex [lsearch -inline -index 0 $ends A] 2]
+set x1_lane [lane C $x1_side $last_pair [expr {$last_pair + 1.5}]]
 
-if {[serpentine $chain(A) left unit_a_track] ne "right"} { error "R2 units end on the left" }
-if {[serpentine $chain(B) left unit_b_track] ne "right"} { error "R2b units end on the left" }
-if {[serpentine $chain(R) left r1_track] ne "left"} { error "R1 ends on the right" }
+# ------------------------------------------------------------------------------
+# Stack positions
+# ------------------------------------------------------------------------------
 
-set step_a_rows {}
-set step_b_rows {}
-for {set k 0} {$k <= $step_count} {incr k} {
-    lappend step_a_rows [expr {2 * $k + 2}]
-    lappend step_b_rows [expr {2 * $k + 1}]
+proc lane_count {stack side} {
+    global lanes
+    expr {[info exists lanes($stack,$side)] ? [llength $lanes($stack,$side)] : 0}
 }
-if {[serpentine $step_a_rows left step_a_track] ne "left"} { error "R2 steps end on the right" }
-if {[serpentine $step_b_rows left step_b_track] ne "left"} { error "R2b steps end on the right" }
 
-# pad edges
-set unit_left_pad  [expr {$unit_x - $unit_half + 0.03}]
-set unit_right_pad [expr {$unit_x + $unit_half - 0.03}]
-set step_left_pad  [expr {$step_x - $step_half + 0.03}]
-set step_right_pad [expr {$step_x + $step_half - 0.03}]
+set stack_half(L) $half(unit)
+set stack_half(R) $half(unit)
+set stack_half(C) [expr {max($half(unit), $half(pair))}]
+# Both channels beside C take the wider lane count, so that L and R stay
+# mirrored about C.
+set channel [expr {2 * $lane_start + $lane_pitch * max([lane_count L right] + [lane_count C left], \
+    [lane_count C right] + [lane_count R left])}]
+set stack_x(L) [expr {$lane_start + $lane_pitch * [lane_count L left] + $stack_half(L)}]
+set stack_x(C) [expr {$stack_x(L) + $stack_half(L) + $channel + $stack_half(C)}]
+set stack_x(R) [expr {$stack_x(C) + $stack_half(C) + $channel + $stack_half(R)}]
+set array_right [expr {$stack_x(R) + $stack_half(R) + $lane_start + $lane_pitch * [lane_count R right]}]
 
-# R2 and R2b units into their adjust segments, straight across
-foreach row {1 2} {
-    hwire m1 [expr {$unit_right_pad - 1.0}] [expr {$step_left_pad + 1.0}] [row_y $row] 0.26
+proc row_y {row} { snap5 [expr {$row * $::pitch}] }
+proc gap_y {gap} { snap5 [expr {$gap * $::pitch}] }
+proc lane_x {stack side index} {
+    global stack_x stack_half lane_start lane_pitch
+    set offset [expr {$stack_half($stack) + $lane_start + $index * $lane_pitch}]
+    snap5 [expr {$stack_x($stack) + ($side eq "left" ? -$offset : $offset)}]
+}
+proc pad_x {stack row side} {
+    global stack_x half segment_kind pad_inset
+    set offset [expr {$half([string map {unit_dummy unit} $segment_kind($stack,$row)]) - $pad_inset}]
+    snap5 [expr {$stack_x($stack) + ($side eq "left" ? -$offset : $offset)}]
 }
 
 # ------------------------------------------------------------------------------
-# Guard ring and dummies
+# Segments
 # ------------------------------------------------------------------------------
 
-set ring_left   [expr {$unit_x - $unit_half - $ring_gap - $ring_width}]
-set ring_middle [expr {$unit_x + $unit_half + $ring_gap}]
-set ring_right  [expr {$step_x + $step_half + $ring_gap}]
-set ring_top    [expr {[row_y 0] + 0.345 + $ring_gap}]
-set ring_bottom [expr {[row_y [expr {$step_rows - 1}]] - 0.345 - $ring_gap - $ring_width}]
-set ring_unit   [expr {[row_y [expr {$unit_rows - 1}]] - 0.345 - $ring_gap - $ring_width}]
-set ring_far    [expr {$ring_right + $ring_width}]
-
-proc ring_leg {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 < $y2 - $y1} {
-        set x [expr {($x1 + $x2) / 2.0}]
-        rect psc [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
-    } else {
-        set y [expr {($y1 + $y2) / 2.0}]
-        rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    }
-}
-
-set ring_top_outer [expr {$ring_top + $ring_width}]
-ring_leg $ring_left $ring_top $ring_far $ring_top_outer
-ring_leg $ring_left $ring_bottom $ring_far [expr {$ring_bottom + $ring_width}]
-ring_leg $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top_outer
-ring_leg $ring_middle $ring_bottom [expr {$ring_middle + $ring_width}] $ring_top_outer
-ring_leg $ring_right $ring_bottom $ring_far $ring_top_outer
-ring_leg $ring_left $ring_unit [expr {$ring_middle + $ring_width}] [expr {$ring_unit + $ring_width}]
-
-# Dummies have both ends on the ring.
-proc dummy_ends {x_left x_right row ring_y} {
+set lengths(unit)       $unit_length
+set lengths(unit_dummy) $unit_length
+set lengths(adjust)     $adjust_length
+set lengths(single)     $step_length
+foreach key [array names segment_kind] {
+    set kind $segment_kind($key)
+    lassign [split $key ,] stack row
+    set name seg_${stack}_[string map {- m} $row]
     set y [row_y $row]
-    foreach x [list $x_left $x_right] {
-        rect li [expr {$x - 0.4}] $y [expr {$x + 0.4}] $ring_y
-    }
-}
-set unit_pad_left_mid  [expr {$unit_x - $unit_half + 1.08}]
-set unit_pad_right_mid [expr {$unit_x + $unit_half - 1.08}]
-set step_pad_left_mid  [expr {$step_x - $step_half + 1.08}]
-set step_pad_right_mid [expr {$step_x + $step_half - 1.08}]
-dummy_ends $unit_pad_left_mid $unit_pad_right_mid 0 [expr {$ring_top + 0.1}]
-dummy_ends $unit_pad_left_mid $unit_pad_right_mid [expr {$unit_rows - 1}] [expr {$ring_unit + $ring_width - 0.1}]
-dummy_ends $step_pad_left_mid $step_pad_right_mid 0 [expr {$ring_top + 0.1}]
-dummy_ends $step_pad_left_mid $step_pad_right_mid [expr {$step_rows - 1}] [expr {$ring_bottom + $ring_width - 0.1}]
-
-# ------------------------------------------------------------------------------
-# Tap selector
-# ------------------------------------------------------------------------------
-
-set column_x(0) [expr {$ring_far + 0.6}]
-for {set level 1} {$level <= 5} {incr level} {
-    set column_x($level) [expr {$column_x(0) + $level * $column_pitch}]
-}
-
-# Row centres: level 0 follows the taps, each later row sits midway between
-# the two rows that feed it.
-proc tap_y {k} {
-    global pitch
-    return [expr {-(2 * $k + 2.5) * $pitch}]
-}
-for {set k 0} {$k < 32} {incr k} {
-    set row_centre(0,$k) [expr {[tap_y $k] + $drain_offset}]
-}
-for {set level 1} {$level <= 5} {incr level} {
-    for {set k 0} {$k < (32 >> $level)} {incr k} {
-        set row_centre($level,$k) [expr {($row_centre([expr {$level - 1}],[expr {2 * $k}]) \
-            + $row_centre([expr {$level - 1}],[expr {2 * $k + 1}])) / 2.0}]
-    }
-}
-set inverter_y [expr {$row_centre(0,31) - 2 * $pitch}]
-set column_top [expr {$row_centre(0,0) + 0.8}]
-set trim_bus_y [expr {$inverter_y - 0.95}]
-set vdd_bus_y  [expr {$inverter_y - 1.55}]
-set vss_bus_y  [expr {$inverter_y - 2.15}]
-
-# One MOSFET with its gate along x. Source below the gate, drain above it.
-# The gate contact sits at the end that faces the select lines.
-proc mosfet {type x0 width yc gate_side} {
-    global gate_reach
-    set x1 [expr {$x0 + $width}]
-    set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set contact   [expr {$type eq "n" ? "ndc" : "pdc"}]
-    rect $diffusion $x0 [expr {$yc - 0.365}] $x1 [expr {$yc + 0.365}]
-    foreach sign {-1 1} {
-        set y1 [expr {$yc + $sign * 0.135}]
-        set y2 [expr {$yc + $sign * 0.305}]
-        rect li $x0 $y1 $x1 $y2
-        rect $contact [expr {$x0 + 0.08}] $y1 [expr {$x1 - 0.08}] $y2
-        rect mcon [expr {$x0 + 0.08}] $y1 [expr {$x1 - 0.08}] $y2
-        rect m1 $x0 [expr {$yc + $sign * 0.09}] $x1 [expr {$yc + $sign * 0.35}]
-    }
-    if {$gate_side eq "left"} {
-        set gate_x [expr {$x0 - $gate_reach}]
-        rect poly [expr {$gate_x - 0.135}] [expr {$yc - 0.075}] [expr {$x1 + 0.13}] [expr {$yc + 0.075}]
+    if {$kind in {pair dummy}} {
+        set offset [expr {$cell_length(step) / 2.0 + $pair_gap / 2.0}]
+        foreach sign {-1 1} suffix {w e} {
+            place_device ${name}_$suffix $resistor 90 \
+                [snap5 [expr {$stack_x($stack) + $sign * $offset}]] $y l $step_length guard 0
+        }
+        set inner [expr {$pair_gap / 2.0 + $pad_inset + 0.5}]
+        rect metal1 [expr {$stack_x($stack) - $inner}] [expr {$y - 1.2}] \
+            [expr {$stack_x($stack) + $inner}] [expr {$y + 1.2}]
     } else {
-        set gate_x [expr {$x1 + $gate_reach}]
-        rect poly [expr {$x0 - 0.13}] [expr {$yc - 0.075}] [expr {$gate_x + 0.135}] [expr {$yc + 0.075}]
+        place_device $name $resistor 90 $stack_x($stack) $y l $lengths($kind) guard 0
     }
-    patch poly $gate_x $yc 0.135 0.165
-    patch pc $gate_x $yc 0.085 0.085
-    patch li $gate_x $yc 0.175 0.085
-    return $gate_x
-}
-
-# Gate to a select line: metal 1 to the line next to it, local interconnect
-# under that line to the one beyond.
-proc gate_to_line {gate_x yc line_x near} {
-    if {$near} {
-        patch mcon $gate_x $yc 0.085 0.085
-        patch m1 $gate_x $yc 0.145 0.115
-        rect m1 $gate_x [expr {$yc - 0.115}] $line_x [expr {$yc + 0.115}]
-    } else {
-        rect li $gate_x [expr {$yc - 0.085}] $line_x [expr {$yc + 0.085}]
-        mcon $line_x $yc
+    # Dummies have their heads shorted across the body and tied to a
+    # substrate tap beyond the array end. A dummy left floating is a node
+    # with no DC path in the extracted netlist.
+    if {$kind in {dummy unit_dummy}} {
+        set reach [expr {$half([string map {unit_dummy unit} $kind]) - 0.1}]
+        rect metal1 [expr {$stack_x($stack) - $reach}] [expr {$y - 1.3}] \
+            [expr {$stack_x($stack) + $reach}] [expr {$y + 1.3}]
+        set outward [expr {$row > $centre_rows / 2 ? 1 : -1}]
+        set tap_y [snap5 [expr {$y + $outward * ($pitch / 2.0 + 1.4)}]]
+        tap p [expr {$stack_x($stack) - $reach}] [expr {$stack_x($stack) + $reach}] $tap_y
+        vwire metal1 $stack_x($stack) $y $tap_y 1.0
     }
-}
-
-proc transmission_gate {level k} {
-    global column_x row_centre switch_n_width switch_p_width drain_offset
-    global n_offset p_offset middle_offset
-    global near_n_offset far_n_offset near_p_offset far_p_offset
-    set x $column_x($level)
-    set yc $row_centre($level,$k)
-    set xn [expr {$x + $n_offset}]
-    set xp [expr {$x + $p_offset}]
-    set gate_n [mosfet n $xn $switch_n_width $yc left]
-    set gate_p [mosfet p $xp $switch_p_width $yc right]
-
-    # Even rows pass while the bit is low: NMOS on trim_b, PMOS on trim.
-    set even [expr {$k % 2 == 0}]
-    gate_to_line $gate_n $yc [expr {$x + ($even ? $near_n_offset : $far_n_offset)}] $even
-    gate_to_line $gate_p $yc [expr {$x + ($even ? $near_p_offset : $far_p_offset)}] $even
-
-    # source and drain joined across the well edge, and lifted to metal 2
-    set source_y [expr {$yc - $drain_offset}]
-    set drain_y  [expr {$yc + $drain_offset}]
-    rect m1 $xn [expr {$yc - 0.35}] [expr {$xp + $switch_p_width}] [expr {$yc - 0.09}]
-    rect m1 $xn [expr {$yc + 0.09}] [expr {$xp + $switch_p_width}] [expr {$yc + 0.35}]
-    set xm [expr {$x + $middle_offset}]
-    via1 $xm $source_y
-    via1 $xm $drain_y
-
-    # input from the left, output to the join line of the next column
-    hwire m2 $x $xm $source_y 0.26
-    hwire m2 $xm $column_x([expr {$level + 1}]) $drain_y 0.26
-    via1 $column_x([expr {$level + 1}]) $drain_y h h
-}
-
-proc select_inverter {level} {
-    global column_x inverter_y inverter_n_width inverter_p_width drain_offset
-    global n_offset p_offset middle_offset vss_offset vdd_offset
-    global near_n_offset far_n_offset near_p_offset far_p_offset trim_bus_y
-    set x $column_x($level)
-    set yc $inverter_y
-    set xn [expr {$x + $n_offset}]
-    set xp [expr {$x + $p_offset}]
-    set gate_n [mosfet n $xn $inverter_n_width $yc left]
-    set gate_p [mosfet p $xp $inverter_p_width $yc right]
-    gate_to_line $gate_n $yc [expr {$x + $far_n_offset}] 0
-    gate_to_line $gate_p $yc [expr {$x + $near_p_offset}] 1
-
-    # output onto both trim_b lines
-    set drain_y [expr {$yc + $drain_offset}]
-    set source_y [expr {$yc - $drain_offset}]
-    rect m1 $xn [expr {$yc + 0.09}] [expr {$xp + $inverter_p_width}] [expr {$yc + 0.35}]
-    set xm [expr {$x + $middle_offset}]
-    via1 $xm $drain_y
-    hwire m2 [expr {$x + $near_n_offset}] [expr {$x + $far_p_offset}] $drain_y 0.26
-    via1 [expr {$x + $near_n_offset}] $drain_y
-    via1 [expr {$x + $far_p_offset}] $drain_y
-
-    # sources onto the rails
-    set n_source [expr {$xn + $inverter_n_width / 2.0}]
-    set p_source [expr {$xp + $inverter_p_width / 2.0}]
-    via1 $n_source $source_y
-    via1 $p_source $source_y
-    hwire m2 [expr {$x + $vss_offset}] $n_source $source_y 0.26
-    hwire m2 $p_source [expr {$x + $vdd_offset}] $source_y 0.26
-    via1 [expr {$x + $vss_offset}] $source_y
-    via1 [expr {$x + $vdd_offset}] $source_y
-
-    # both trim lines joined below the inverter
-    hwire m2 [expr {$x + $far_n_offset}] [expr {$x + $near_p_offset}] $trim_bus_y 0.26
-    via1 [expr {$x + $far_n_offset}] $trim_bus_y
-    via1 [expr {$x + $near_p_offset}] $trim_bus_y
 }
 
 # ------------------------------------------------------------------------------
-# Selector columns
+# Straps, risers and channels
 # ------------------------------------------------------------------------------
 
-for {set level 0} {$level < 5} {incr level} {
-    set x $column_x($level)
-    set rows [expr {32 >> $level}]
-    set top [expr {$row_centre($level,0) + 0.8}]
+# head pad out to a lane
+proc stub {stack row side x} {
+    hwire metal1 [pad_x $stack $row $side] $x [row_y $row] 0.4
+}
 
-    # substrate and well taps
-    set xv [expr {$x + $vss_offset}]
-    rect psd [expr {$xv - 0.25}] $vss_bus_y [expr {$xv + 0.25}] $top
-    rect psc [expr {$xv - 0.085}] [expr {$vss_bus_y + 0.12}] [expr {$xv + 0.085}] [expr {$top - 0.12}]
-    rect li [expr {$xv - 0.17}] $vss_bus_y [expr {$xv + 0.17}] $top
-    rect mcon [expr {$xv - 0.085}] [expr {$vss_bus_y + 0.12}] [expr {$xv + 0.085}] [expr {$top - 0.12}]
-    vwire m1 $xv $vss_bus_y $top 0.3
-    via1 $xv $vss_bus_y
-
-    set xd [expr {$x + $vdd_offset}]
-    rect nwell [expr {$x + $n_offset + $switch_n_width + 0.34}] [expr {$vdd_bus_y - 0.4}] \
-        [expr {$xd + 0.43}] [expr {$top + 0.2}]
-    rect nsd [expr {$xd - 0.25}] [expr {$vdd_bus_y + 0.2}] [expr {$xd + 0.25}] $top
-    rect nsc [expr {$xd - 0.085}] [expr {$vdd_bus_y + 0.32}] [expr {$xd + 0.085}] [expr {$top - 0.12}]
-    rect li [expr {$xd - 0.17}] [expr {$vdd_bus_y + 0.2}] [expr {$xd + 0.17}] $top
-    rect mcon [expr {$xd - 0.085}] [expr {$vdd_bus_y + 0.32}] [expr {$xd + 0.085}] [expr {$top - 0.12}]
-    vwire m1 $xd $vdd_bus_y $top 0.3
-    via1 $xd $vdd_bus_y
-
-    # select lines
-    foreach offset [list $far_n_offset $near_n_offset $near_p_offset $far_p_offset] {
-        vwire m1 [expr {$x + $offset}] [expr {$trim_bus_y - 0.2}] $top $line_width
+foreach strap $straps {
+    lassign $strap name stack side row next index
+    set x [lane_x $stack $side $index]
+    foreach end [list $row $next] {
+        stub $stack $end $side $x
+        via $x [row_y $end] 1 2
     }
+    vwire metal2 $x [row_y $row] [row_y $next] 0.3
+}
 
-    select_inverter $level
+set array_top    [expr {[row_y $centre_rows] + $pitch / 2.0}]
+set array_bottom [expr {[row_y -1] - $pitch / 2.0}]
+proc channel_y {where index} {
+    global array_top array_bottom channel_pitch
+    if {$where eq "top"} { return [snap5 [expr {$array_top + $index * $channel_pitch}]] }
+    snap5 [expr {$array_bottom - $index * $channel_pitch}]
+}
+
+foreach riser $risers {
+    lassign $riser stack side row index where channel
+    set x [lane_x $stack $side $index]
+    set y [channel_y $where $channel]
+    stub $stack $row $side $x
+    via $x [row_y $row] 1 3
+    vwire metal3 $x [row_y $row] $y 0.3
+    via $x $y 3 4
+    lappend channel_ends($where,$channel) $x
+}
+foreach key [array names channel_ends] {
+    lassign [split $key ,] where channel
+    lassign [lsort -real $channel_ends($key)] x0 x1
+    hwire metal4 $x0 $x1 [channel_y $where $channel] 0.3
+}
+
+# ------------------------------------------------------------------------------
+# Tap tree
+# ------------------------------------------------------------------------------
+
+# Rows of one device type line up on the ring side away from the other
+# type, which carries the supply line.
+proc device_offsets {key} {
+    global mos diffusion_shift gate_reach
+    lassign $mos($key) generator w
+    set type [string index [lindex [split $generator _] end-1] 0]
+    set top [expr {$w / 2.0 - $diffusion_shift($type)}]
+    return [list $top [expr {$top + $gate_reach($type)}]]
+}
+
+set tree_left [expr {$array_right + 1.5}]
+proc column_place {name key y} {
+    global mos mos_length
+    lassign $mos($key) generator w turn
+    set options [list w $w l $mos_length nf 1 guard 1 topc 1 botc 0 viagt 100]
+    place_device $name $generator $turn 0 $y {*}$options
+}
+
+# Levels are columns. Level 0 rows face the taps, and each later row sits
+# midway between the two that feed it.
+for {set k 0} {$k < [llength $taps]} {incr k} {
+    set node_y(0,$k) [snap5 [expr {[gap_y [lindex $taps $k]] + 0.22}]]
+}
+for {set level 1} {$level <= $level_count} {incr level} {
+    for {set k 0} {$k < ([llength $taps] >> $level)} {incr k} {
+        set node_y($level,$k) [snap5 [expr {($node_y([expr {$level - 1}],[expr {2 * $k}]) \
+            + $node_y([expr {$level - 1}],[expr {2 * $k + 1}])) / 2.0}]]
+    }
+}
+set inverter_y [snap5 [expr {$node_y(0,0) - $pitch}]]
+set trim_bus_y [snap5 [expr {$inverter_y - $pitch / 2.0}]]
+set vss_bus_y  [expr {$trim_bus_y - 1.0}]
+set vdd_bus_y  [expr {$vss_bus_y - 0.8}]
+
+set join_x(0) $tree_left
+for {set level 0} {$level < $level_count} {incr level} {
+    set rows [expr {[llength $taps] >> $level}]
+    set far_n  [expr {$join_x($level) + 0.6}]
+    set near_n [expr {$far_n + $line_pitch}]
+    set n_left [expr {$near_n + 0.6}]
+
+    # devices: switches, then the select line inverter below them
+    set members {}
     for {set k 0} {$k < $rows} {incr k} {
-        transmission_gate $level $k
+        lappend members $k switch $node_y($level,$k)
     }
+    lappend members inv inverter $inverter_y
+    foreach {k role y} $members {
+        foreach type {n p} {
+            column_place ${role}_${type}_${level}_$k ${role}_$type $y
+        }
+        lassign [bounds ${role}_n_${level}_$k] x0 - x1
+        centre_on ${role}_n_${level}_$k [expr {$n_left + ($x1 - $x0) / 2.0}] $y
+    }
+    lassign [bounds switch_n_${level}_0] - - n_right
+    lassign [bounds switch_p_${level}_0] x0 - x1
+    set p_right [expr {$n_right + $middle_gap + $x1 - $x0}]
+    foreach {k role y} $members {
+        lassign [bounds ${role}_p_${level}_$k] x0 - x1
+        centre_on ${role}_p_${level}_$k [expr {$p_right - ($x1 - $x0) / 2.0}] $y
+    }
+    set near_p [expr {$p_right + 0.6}]
+    set far_p  [expr {$near_p + $line_pitch}]
+    set join_x([expr {$level + 1}]) [expr {$far_p + 0.8}]
+    set x_in  [snap5 [expr {$n_right + 0.5}]]
+    set x_out [snap5 [expr {$n_right + 1.5}]]
+    set top_y $node_y($level,[expr {$rows - 1}])
 
-    # joins of each pair of outputs
-    set xj $column_x([expr {$level + 1}])
-    for {set k 0} {$k < $rows} {incr k 2} {
-        vwire m1 $xj [expr {$row_centre($level,[expr {$k + 1}]) + $drain_offset - 0.13}] \
-            [expr {$row_centre($level,$k) + $drain_offset + 0.13}] $line_width
-        if {$level < 4} {
-            via1 $xj [expr {$row_centre([expr {$level + 1}],[expr {$k / 2}]) - $drain_offset}]
+    foreach {k role y} $members {
+        set n ${role}_n_${level}_$k
+        set p ${role}_p_${level}_$k
+        lassign [device_offsets ${role}_n] n_top n_gate
+        lassign [device_offsets ${role}_p] p_top p_gate
+        lassign [bounds $n] nx0 ny0 nx1 ny1
+        lassign [bounds $p] px0 py0 px1 py1
+        set ncx [expr {($nx0 + $nx1) / 2.0}]
+        set pcx [expr {($px0 + $px1) / 2.0}]
+
+        # drains above, sources below, joined across the middle
+        set n_end [expr {$ncx + [lindex $mos(${role}_n) 1] - $n_top}]
+        set p_end [expr {$pcx + $p_top - [lindex $mos(${role}_p) 1]}]
+        foreach dy [expr {$role eq "switch" ? {-0.22 0.22} : {0.22}}] {
+            hwire metal1 [expr {$n_end - 0.1}] [expr {$p_end + 0.1}] [expr {$y + $dy}] 0.23
+        }
+
+        # Gates: even switches pass while the bit is low.
+        set even [expr {$role eq "switch" && $k % 2 == 0}]
+        set n_line [expr {$role eq "inverter" ? $far_n : ($even ? $near_n : $far_n)}]
+        set p_line [expr {$role eq "inverter" ? $near_p : ($even ? $near_p : $far_p)}]
+        set gn [snap5 [expr {$ncx - $n_gate - 0.1}]]
+        set gp [snap5 [expr {$pcx + $p_gate + 0.1}]]
+        foreach gx [list $gn $gp] line [list $n_line $p_line] {
+            rect metal1 [expr {$gx - 0.13}] [expr {$y - 0.18}] [expr {$gx + 0.13}] [expr {$y + 0.18}]
+            rect via1 [expr {$gx - 0.13}] [expr {$y - 0.13}] [expr {$gx + 0.13}] [expr {$y + 0.13}]
+            rect metal2 [expr {$gx - 0.18}] [expr {$y - 0.13}] [expr {$gx + 0.18}] [expr {$y + 0.13}]
+            hwire metal2 $gx $line $y 0.26
+            via $line $y 2 3
+        }
+
+        if {$role eq "switch"} {
+            via_through $x_in [expr {$y - 0.22}] 1 4
+            via_through $x_out [expr {$y + 0.22}] 1 4
+            hwire metal4 $join_x($level) $x_in [expr {$y - 0.22}] 0.3
+            hwire metal4 $x_out $join_x([expr {$level + 1}]) [expr {$y + 0.22}] 0.3
+        } else {
+            # output onto both trim_b lines, sources down to their rings
+            via_through $x_out [expr {$y + 0.22}] 1 4
+            hwire metal4 $near_n $far_p [expr {$y + 0.22}] 0.3
+            via $near_n [expr {$y + 0.22}] 3 4
+            via $far_p [expr {$y + 0.22}] 3 4
+            set ring_y [expr {$y - ($ny1 - $ny0) / 2.0 + 0.265}]
+            foreach x [list [expr {$ncx + ([lindex $mos(inverter_n) 1] - 2 * $n_top) / 2.0}] \
+                    [expr {$pcx + ($p_top - [lindex $mos(inverter_p) 1] / 2.0)}]] {
+                vwire li $x $ring_y [expr {$y - 0.22}] 0.17
+            }
         }
     }
-}
 
-# supply buses
-hwire m2 [expr {$column_x(0) + $vdd_offset}] [expr {$column_x(4) + $vdd_offset}] $vdd_bus_y 0.3
-hwire m2 [expr {$column_x(0) + $vss_offset}] [expr {$column_x(4) + $vss_offset}] $vss_bus_y 0.3
-
-# array ring onto the first substrate rail
-set ring_corner_y [expr {$ring_bottom + 1.25}]
-mcon [expr {$ring_right + $ring_width / 2.0}] $ring_corner_y
-hwire m1 [expr {$ring_right + $ring_width / 2.0}] [expr {$column_x(0) + $vss_offset}] $ring_corner_y 0.23
-
-# ------------------------------------------------------------------------------
-# Taps into level 0
-# ------------------------------------------------------------------------------
-
-# Even taps leave from the right strap track on metal 2. Odd taps, and x1,
-# join on the left and cross in metal 1 between the pads, so no wire runs
-# over a resistor body.
-set xm0 [expr {$column_x(0) + $middle_offset}]
-for {set k 0} {$k < 32} {incr k} {
-    set y [tap_y $k]
-    if {$k % 2 == 0} {
-        hwire m2 $step_track(right,A) $column_x(0) $y 0.26
-    } else {
-        via1 $step_track(left,A) $y h v
-        hwire m1 $step_track(left,A) $column_x(0) $y $wire_width
-        via1 $column_x(0) $y h h
+    # select lines, the two trim lines joined below the inverter
+    foreach x [list $far_n $near_n $near_p $far_p] {
+        vwire metal3 $x [expr {$trim_bus_y - 0.3}] [expr {$top_y + 0.4}] 0.3
     }
-}
+    hwire metal4 $far_n $near_p $trim_bus_y 0.3
+    via $far_n $trim_bus_y 3 4
+    via $near_p $trim_bus_y 3 4
+    set trim_x($level) $far_n
 
-# x1 joins the tap wire of its row
-via1 $step_track(left,A) [row_y 64] v v
-vwire m2 $step_track(left,A) [tap_y 31] [row_y 64] 0.26
+    # output pairs joined on the next column's line
+    for {set k 0} {$k < $rows} {incr k 2} {
+        vwire metal4 $join_x([expr {$level + 1}]) [expr {$node_y($level,$k) + 0.07}] \
+            [expr {$node_y($level,[expr {$k + 1}]) + 0.37}] 0.3
+    }
+
+    # supply lines on the outer ring sides, and the well between rows
+    lassign [bounds switch_n_${level}_0] x0
+    set vss_x($level) [expr {$x0 + 0.22}]
+    set vdd_x($level) [expr {$p_right - 0.22}]
+    lassign [bounds inverter_p_${level}_inv] - well_bottom
+    lassign [bounds switch_p_${level}_[expr {$rows - 1}]] - - - well_top
+    lassign [bounds switch_p_${level}_0] x0 - x1
+    rect nwell $x0 $well_bottom $x1 $well_top
+    vwire metal1 $vss_x($level) $vss_bus_y [expr {$top_y + 1.0}] 0.3
+    vwire metal1 $vdd_x($level) $vdd_bus_y [expr {$top_y + 1.0}] 0.3
+    via $vss_x($level) $vss_bus_y 1 2
+    via $vdd_x($level) $vdd_bus_y 1 2
+}
+set last [expr {$level_count - 1}]
+hwire metal2 $vss_x(0) $vss_x($last) $vss_bus_y 0.3
+hwire metal2 $vdd_x(0) $vdd_x($last) $vdd_bus_y 0.3
+
+# taps across the array to level 0
+proc tap_wire {x gap} {
+    via_through $x [gap_y $gap] 2 4
+    hwire metal4 $x $::join_x(0) [gap_y $gap] 0.3
+}
+# The straps of R2 in C, in order: unit to adjust, adjust to the single
+# step (tap 0), the single step to pair 1 (tap 1), then pair j to pair j + 1
+# (tap 2j + 1).
+set count 0
+foreach strap $straps {
+    lassign $strap name stack side row next index
+    if {$name ne "A" || $stack ne "C"} { continue }
+    if {$count > 0} {
+        set tap [expr {$count == 1 ? 0 : 2 * $count - 3}]
+        tap_wire [lane_x C $side $index] [lindex $taps $tap]
+    }
+    incr count
+}
+foreach row [lrange $a_rows 3 end] {
+    vwire metal1 $stack_x(C) [row_y $row] [expr {[gap_y [expr {$row + 0.5}]] + 0.2}] 0.4
+    via $stack_x(C) [gap_y [expr {$row + 0.5}]] 1 2
+    tap_wire $stack_x(C) [expr {$row + 0.5}]
+}
+set x1_x [lane_x C $x1_side $x1_lane]
+stub C $last_pair $x1_side $x1_x
+via $x1_x [row_y $last_pair] 1 2
+vwire metal2 $x1_x [row_y $last_pair] [gap_y [expr {$last_pair + 1.5}]] 0.3
+tap_wire $x1_x [expr {$last_pair + 1.5}]
 
 # ------------------------------------------------------------------------------
 # Tap filter
 # ------------------------------------------------------------------------------
 
-set content_top    $ring_top_outer
-set content_bottom [expr {$vss_bus_y - 0.5}]
-set cap_left   $cap_margin
-set cap_right  [expr {$cap_left + $cap_size}]
-set cap_bottom [expr {($content_top + $content_bottom) / 2.0 - $cap_size / 2.0}]
-set cap_top    [expr {$cap_bottom + $cap_size}]
-if {$column_x(5) + 1.0 > $cap_right} { error "selector runs past the MIM" }
-
-rect m3 [expr {$cap_left - 0.2}] [expr {$cap_bottom - 0.2}] [expr {$cap_right + 0.2}] [expr {$cap_top + 0.2}]
+# MIM below the array and the tree, vtap down from the last join onto its
+# top plate and a across to its bottom plate
+set vtap_x $join_x($level_count)
+set cap_right [expr {$vtap_x + 1.5}]
+set cap_left  [expr {$cap_right - $cap_size}]
+set cap_top   [expr {min($vdd_bus_y, [channel_y bottom $channels(bottom)]) - 3.0}]
+set cap_bottom [expr {$cap_top - $cap_size}]
+# The bottom plate runs on 2 um above the MIM, where a joins it, so that
+# no other metal 3 comes near the MIM.
+rect metal3 [expr {$cap_left - 0.2}] [expr {$cap_bottom - 0.2}] [expr {$cap_right + 0.2}] [expr {$cap_top + 2.0}]
 rect mimcap $cap_left $cap_bottom $cap_right $cap_top
 rect mimcc [expr {$cap_left + 0.2}] [expr {$cap_bottom + 0.2}] [expr {$cap_right - 0.2}] [expr {$cap_top - 0.2}]
-rect m4 [expr {$cap_left + 0.195}] [expr {$cap_bottom + 0.195}] [expr {$cap_right - 0.195}] [expr {$cap_top - 0.195}]
+rect metal4 [expr {$cap_left + 0.195}] [expr {$cap_bottom + 0.195}] [expr {$cap_right - 0.195}] [expr {$cap_top - 0.195}]
+vwire metal4 $vtap_x [expr {$cap_top - 1.0}] [expr {$node_y($last,1) + 0.37}] 0.3
 
-set edge_left   0.0
-set edge_bottom [expr {$cap_bottom - 0.2}]
-set edge_right  [expr {$cap_right + $island_gap + 0.6}]
-
-# vtap: top plate out to an island of metal 3, down to the level 4 join
-set vtap_y [expr {$row_centre(5,0) - $drain_offset}]
-set island_x [expr {$cap_right + $island_gap + 0.2}]
-rect m4 [expr {$cap_right - 1.0}] [expr {$vtap_y - 0.5}] [expr {$island_x + 0.2}] [expr {$vtap_y + 0.5}]
-patch m3 $island_x $vtap_y 0.3 0.3
-via3 $island_x $vtap_y
-via2 $island_x $vtap_y
-via1 $column_x(5) $vtap_y h h
-hwire m2 $column_x(5) $island_x $vtap_y 0.26
+set a_row [lindex $side_row(A) 0]
+set a_x [lane_x L left $a_lane]
+stub L $a_row left $a_x
+via $a_x [row_y $a_row] 1 3
+set strip_y [expr {$cap_top + 1.4}]
+vwire metal3 $a_x $strip_y [row_y $a_row] 0.3
+hwire metal3 [expr {$a_x - 0.15}] [expr {$cap_left + 2.0}] $strip_y 0.6
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-# a: R2 from its first unit out to the bottom plate at the left edge
-set a_y [row_y [lindex $chain(A) 0]]
-hwire m1 $edge_left [expr {$unit_left_pad + 1.0}] $a_y 0.26
-via1 0.5 $a_y h h
-via2 0.5 $a_y
-rect m3 0.2 [expr {$a_y - 0.25}] [expr {$cap_left - 0.1}] [expr {$a_y + 0.25}]
-pin a 5 m1 $edge_left [expr {$a_y - 0.13}] 0.3 [expr {$a_y + 0.13}]
-
-# b: R1 to the first R2b unit
-set b_x [expr {$unit_x - $unit_half - 0.4}]
-set b_r1_y [row_y [lindex $chain(R) 0]]
-set b_unit_y [row_y [lindex $chain(B) 0]]
-hwire m1 $b_x [expr {$unit_left_pad + 1.0}] $b_r1_y 0.26
-hwire m1 $edge_left [expr {$unit_left_pad + 1.0}] $b_unit_y 0.26
-vwire m1 $b_x [expr {min($b_r1_y, $b_unit_y) - 0.13}] [expr {max($b_r1_y, $b_unit_y) + 0.13}] 0.26
-pin b 6 m1 $edge_left [expr {$b_unit_y - 0.13}] 0.3 [expr {$b_unit_y + 0.13}]
-
-# c: far end of R1
-set c_y [row_y [lindex $chain(R) end]]
-hwire m1 $edge_left [expr {$unit_left_pad + 1.0}] $c_y 0.26
-pin c 7 m1 $edge_left [expr {$c_y - 0.13}] 0.3 [expr {$c_y + 0.13}]
-
-# x1 and x2 down their left tracks to the bottom edge
-set x2_row [lindex $step_b_rows end]
-via1 $step_track(left,B) [row_y $x2_row] v v
-vwire m2 $step_track(left,A) $edge_bottom [row_y 64] 0.26
-vwire m2 $step_track(left,B) $edge_bottom [row_y $x2_row] 0.26
-pin x1 3 m2 [expr {$step_track(left,A) - 0.13}] $edge_bottom [expr {$step_track(left,A) + 0.13}] [expr {$edge_bottom + 0.3}]
-pin x2 4 m2 [expr {$step_track(left,B) - 0.13}] $edge_bottom [expr {$step_track(left,B) + 0.13}] [expr {$edge_bottom + 0.3}]
-
-# supplies and trim bits down to the bottom edge
-set xv [expr {$column_x(0) + $vss_offset}]
-set xd [expr {$column_x(0) + $vdd_offset}]
-vwire m1 $xv $edge_bottom $vss_bus_y 0.3
-vwire m1 $xd $edge_bottom $vdd_bus_y 0.3
-pin vdd 1 m1 [expr {$xd - 0.15}] $edge_bottom [expr {$xd + 0.15}] [expr {$edge_bottom + 0.3}]
-pin vss 2 m1 [expr {$xv - 0.15}] $edge_bottom [expr {$xv + 0.15}] [expr {$edge_bottom + 0.3}]
-for {set bit 0} {$bit < 5} {incr bit} {
-    set xt [expr {$column_x($bit) + $far_n_offset}]
-    vwire m1 $xt $edge_bottom $trim_bus_y $line_width
-    pin trim$bit [expr {13 - $bit}] m1 [expr {$xt - 0.13}] $edge_bottom [expr {$xt + 0.13}] [expr {$edge_bottom + 0.3}]
+label_port vdd  1 metal2 $vdd_x(0) $vdd_bus_y
+label_port vss  2 metal2 $vss_x(0) $vss_bus_y
+label_port x1   3 metal2 $x1_x [row_y $last_pair]
+foreach entry $ends {
+    lassign $entry name stack side row
+    if {$name eq "A"} { continue }
+    set x [expr {[pad_x $stack $row $side] + ($side eq "left" ? -2.0 : 2.0)}]
+    stub $stack $row $side $x
+    label_port [expr {$name eq "B" ? "x2" : "c"}] [expr {$name eq "B" ? 4 : 7}] metal1 $x [row_y $row]
 }
-
-pin vtap 8 m2 [expr {$island_x - 0.9}] [expr {$vtap_y - 0.13}] [expr {$island_x - 0.5}] [expr {$vtap_y + 0.13}]
-
-# tap nets keep their names in the extracted netlist
-for {set k 0} {$k < 31} {incr k} {
-    set y [tap_y $k]
-    set x [expr {$column_x(0) - 0.8}]
-    box values [grid $x] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.1}]]
-    label tap$k c [expr {$k % 2 == 0 ? "m2" : "m1"}]
+label_port a    5 metal3 $a_x $strip_y
+lassign $b_strap - - - row next index
+label_port b    6 metal2 [lane_x L left $index] [row_y $row]
+label_port vtap 8 metal4 $vtap_x [expr {$cap_top + 2.0}]
+for {set level 0} {$level < $level_count} {incr level} {
+    label_port trim$level [expr {13 - $level}] metal3 $trim_x($level) [expr {$trim_bus_y - 0.2}]
 }
-
-# ------------------------------------------------------------------------------
-# Output
-# ------------------------------------------------------------------------------
 
 select top cell
 gds write trim_ladder

@@ -9,10 +9,10 @@
 # Sizes
 # ------------------------------------------------------------------------------
 
-set unit_length     10.85
-set adjust_length   2.36
-set step_length     2.4
-set resistor_width  0.69
+set unit_length     10.88
+set adjust_length   1.68
+set step_length     2.3
+set resistor_model  sky130_fd_pr__res_high_po_2p85
 set unit_count      25
 set step_count      31
 set r1_count        4
@@ -36,8 +36,9 @@ proc mos {name drain gate source body model width length note} {
 
 # The width-specific name is the one that Magic extracts and netgen matches.
 proc resistor {name top bottom length note} {
-    return [format "%-13s %-10s %-10s vss  sky130_fd_pr__res_high_po_0p69 l=%-5s \$ %s" \
-        $name $top $bottom $length $note]
+    global resistor_model
+    return [format "%-13s %-10s %-10s vss  %s l=%-5s \$ %s" \
+        $name $top $bottom $resistor_model $length $note]
 }
 
 proc tap {k} {
@@ -117,8 +118,8 @@ put $rule
 put "* R1, from node b to node c"
 put $rule
 put
-put "* Four units set about 2.55 uA at tt, where the zero-TC voltages of the three"
-put "* resistor corners straddle 1.200 V."
+put "* Four units set about 10.5 uA at tt, 2.6 uA a junction, where the zero-TC"
+put "* voltages of the three resistor corners straddle 1.200 V."
 set below c
 for {set i 1} {$i < $r1_count} {incr i} {
     set above r1_$i

@@ -9,68 +9,68 @@
 * ------------------------------------------------------------------------------
 
 * unit string from node a
-xunit1        r2_1       a          vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit2        r2_2       r2_1       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit3        r2_3       r2_2       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit4        r2_4       r2_3       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit5        r2_5       r2_4       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit6        r2_6       r2_5       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit7        r2_7       r2_6       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit8        r2_8       r2_7       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit9        r2_9       r2_8       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit10       r2_10      r2_9       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit11       r2_11      r2_10      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit12       r2_12      r2_11      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit13       r2_13      r2_12      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit14       r2_14      r2_13      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit15       r2_15      r2_14      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit16       r2_16      r2_15      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit17       r2_17      r2_16      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit18       r2_18      r2_17      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit19       r2_19      r2_18      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit20       r2_20      r2_19      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit21       r2_21      r2_20      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit22       r2_22      r2_21      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit23       r2_23      r2_22      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit24       r2_24      r2_23      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
-xunit25       r2_25      r2_24      vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit, matched to R1 and R2b
+xunit1        r2_1       a          vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit2        r2_2       r2_1       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit3        r2_3       r2_2       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit4        r2_4       r2_3       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit5        r2_5       r2_4       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit6        r2_6       r2_5       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit7        r2_7       r2_6       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit8        r2_8       r2_7       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit9        r2_9       r2_8       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit10       r2_10      r2_9       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit11       r2_11      r2_10      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit12       r2_12      r2_11      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit13       r2_13      r2_12      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit14       r2_14      r2_13      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit15       r2_15      r2_14      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit16       r2_16      r2_15      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit17       r2_17      r2_16      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit18       r2_18      r2_17      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit19       r2_19      r2_18      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit20       r2_20      r2_19      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit21       r2_21      r2_20      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit22       r2_22      r2_21      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit23       r2_23      r2_22      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit24       r2_24      r2_23      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
+xunit25       r2_25      r2_24      vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit, matched to R1 and R2b
 
 * Sets the zero-TC gain at tap 15. Keep it one instance, because its length is tuned
 * against the core.
-xadjust       tap0       r2_25      vss  sky130_fd_pr__res_high_po_0p69 l=2.36  $ gain adjust, tuned
+xadjust       tap0       r2_25      vss  sky130_fd_pr__res_high_po_2p85 l=1.68  $ gain adjust, tuned
 
 * trim steps, tap 31 is x1
-xstep1        tap1       tap0       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep2        tap2       tap1       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep3        tap3       tap2       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep4        tap4       tap3       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep5        tap5       tap4       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep6        tap6       tap5       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep7        tap7       tap6       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep8        tap8       tap7       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep9        tap9       tap8       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep10       tap10      tap9       vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep11       tap11      tap10      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep12       tap12      tap11      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep13       tap13      tap12      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep14       tap14      tap13      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep15       tap15      tap14      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep16       tap16      tap15      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep17       tap17      tap16      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep18       tap18      tap17      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep19       tap19      tap18      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep20       tap20      tap19      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep21       tap21      tap20      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep22       tap22      tap21      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep23       tap23      tap22      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep24       tap24      tap23      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep25       tap25      tap24      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep26       tap26      tap25      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep27       tap27      tap26      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep28       tap28      tap27      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep29       tap29      tap28      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep30       tap30      tap29      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
-xstep31       x1         tap30      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ 4.27 mV of VREF per step
+xstep1        tap1       tap0       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep2        tap2       tap1       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep3        tap3       tap2       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep4        tap4       tap3       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep5        tap5       tap4       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep6        tap6       tap5       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep7        tap7       tap6       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep8        tap8       tap7       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep9        tap9       tap8       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep10       tap10      tap9       vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep11       tap11      tap10      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep12       tap12      tap11      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep13       tap13      tap12      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep14       tap14      tap13      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep15       tap15      tap14      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep16       tap16      tap15      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep17       tap17      tap16      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep18       tap18      tap17      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep19       tap19      tap18      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep20       tap20      tap19      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep21       tap21      tap20      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep22       tap22      tap21      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep23       tap23      tap22      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep24       tap24      tap23      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep25       tap25      tap24      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep26       tap26      tap25      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep27       tap27      tap26      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep28       tap28      tap27      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep29       tap29      tap28      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep30       tap30      tap29      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
+xstep31       x1         tap30      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ 4.27 mV of VREF per step
 
 * ------------------------------------------------------------------------------
 * R2b, the copy of R2 from x2 to node b
@@ -78,74 +78,74 @@ xstep31       x1         tap30      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   
 
 * The copy repeats R2 segment by segment, so x2 sits at x1 at every corner
 * and temperature.
-xcopy_unit1   copy_r2_1  b          vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit2   copy_r2_2  copy_r2_1  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit3   copy_r2_3  copy_r2_2  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit4   copy_r2_4  copy_r2_3  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit5   copy_r2_5  copy_r2_4  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit6   copy_r2_6  copy_r2_5  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit7   copy_r2_7  copy_r2_6  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit8   copy_r2_8  copy_r2_7  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit9   copy_r2_9  copy_r2_8  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit10  copy_r2_10 copy_r2_9  vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit11  copy_r2_11 copy_r2_10 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit12  copy_r2_12 copy_r2_11 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit13  copy_r2_13 copy_r2_12 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit14  copy_r2_14 copy_r2_13 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit15  copy_r2_15 copy_r2_14 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit16  copy_r2_16 copy_r2_15 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit17  copy_r2_17 copy_r2_16 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit18  copy_r2_18 copy_r2_17 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit19  copy_r2_19 copy_r2_18 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit20  copy_r2_20 copy_r2_19 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit21  copy_r2_21 copy_r2_20 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit22  copy_r2_22 copy_r2_21 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit23  copy_r2_23 copy_r2_22 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit24  copy_r2_24 copy_r2_23 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_unit25  copy_r2_25 copy_r2_24 vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xcopy_adjust  copy0      copy_r2_25 vss  sky130_fd_pr__res_high_po_0p69 l=2.36  $ copy of the adjust segment
-xcopy_step1   copy1      copy0      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step2   copy2      copy1      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step3   copy3      copy2      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step4   copy4      copy3      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step5   copy5      copy4      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step6   copy6      copy5      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step7   copy7      copy6      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step8   copy8      copy7      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step9   copy9      copy8      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step10  copy10     copy9      vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step11  copy11     copy10     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step12  copy12     copy11     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step13  copy13     copy12     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step14  copy14     copy13     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step15  copy15     copy14     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step16  copy16     copy15     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step17  copy17     copy16     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step18  copy18     copy17     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step19  copy19     copy18     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step20  copy20     copy19     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step21  copy21     copy20     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step22  copy22     copy21     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step23  copy23     copy22     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step24  copy24     copy23     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step25  copy25     copy24     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step26  copy26     copy25     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step27  copy27     copy26     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step28  copy28     copy27     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step29  copy29     copy28     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step30  copy30     copy29     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
-xcopy_step31  x2         copy30     vss  sky130_fd_pr__res_high_po_0p69 l=2.4   $ step
+xcopy_unit1   copy_r2_1  b          vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit2   copy_r2_2  copy_r2_1  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit3   copy_r2_3  copy_r2_2  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit4   copy_r2_4  copy_r2_3  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit5   copy_r2_5  copy_r2_4  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit6   copy_r2_6  copy_r2_5  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit7   copy_r2_7  copy_r2_6  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit8   copy_r2_8  copy_r2_7  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit9   copy_r2_9  copy_r2_8  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit10  copy_r2_10 copy_r2_9  vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit11  copy_r2_11 copy_r2_10 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit12  copy_r2_12 copy_r2_11 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit13  copy_r2_13 copy_r2_12 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit14  copy_r2_14 copy_r2_13 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit15  copy_r2_15 copy_r2_14 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit16  copy_r2_16 copy_r2_15 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit17  copy_r2_17 copy_r2_16 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit18  copy_r2_18 copy_r2_17 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit19  copy_r2_19 copy_r2_18 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit20  copy_r2_20 copy_r2_19 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit21  copy_r2_21 copy_r2_20 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit22  copy_r2_22 copy_r2_21 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit23  copy_r2_23 copy_r2_22 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit24  copy_r2_24 copy_r2_23 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_unit25  copy_r2_25 copy_r2_24 vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xcopy_adjust  copy0      copy_r2_25 vss  sky130_fd_pr__res_high_po_2p85 l=1.68  $ copy of the adjust segment
+xcopy_step1   copy1      copy0      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step2   copy2      copy1      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step3   copy3      copy2      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step4   copy4      copy3      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step5   copy5      copy4      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step6   copy6      copy5      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step7   copy7      copy6      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step8   copy8      copy7      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step9   copy9      copy8      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step10  copy10     copy9      vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step11  copy11     copy10     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step12  copy12     copy11     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step13  copy13     copy12     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step14  copy14     copy13     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step15  copy15     copy14     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step16  copy16     copy15     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step17  copy17     copy16     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step18  copy18     copy17     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step19  copy19     copy18     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step20  copy20     copy19     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step21  copy21     copy20     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step22  copy22     copy21     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step23  copy23     copy22     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step24  copy24     copy23     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step25  copy25     copy24     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step26  copy26     copy25     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step27  copy27     copy26     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step28  copy28     copy27     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step29  copy29     copy28     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step30  copy30     copy29     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
+xcopy_step31  x2         copy30     vss  sky130_fd_pr__res_high_po_2p85 l=2.3   $ step
 
 * ------------------------------------------------------------------------------
 * R1, from node b to node c
 * ------------------------------------------------------------------------------
 
-* Four units set about 2.55 uA at tt, where the zero-TC voltages of the three
-* resistor corners straddle 1.200 V.
-xr1_1         r1_1       c          vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xr1_2         r1_2       r1_1       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xr1_3         r1_3       r1_2       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
-xr1_4         b          r1_3       vss  sky130_fd_pr__res_high_po_0p69 l=10.85 $ unit
+* Four units set about 10.5 uA at tt, 2.6 uA a junction, where the zero-TC
+* voltages of the three resistor corners straddle 1.200 V.
+xr1_1         r1_1       c          vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xr1_2         r1_2       r1_1       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xr1_3         r1_3       r1_2       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
+xr1_4         b          r1_3       vss  sky130_fd_pr__res_high_po_2p85 l=10.88 $ unit
 
 * ------------------------------------------------------------------------------
 * Select line inverters

@@ -45,8 +45,8 @@ The diagram shows the signal path and the blocks of spice/.
                +------------------------b                            ^
                          |              |                            |
                         Q1             R1                  test_en, test_sel
-                      1 unit            | c
-                                       Q2, 8 units
+                      4 units           | c
+                                       Q2, 32 units
                          |              |
                         vss            vss
 ```
@@ -54,10 +54,10 @@ The diagram shows the signal path and the blocks of spice/.
 | Block | Schematic | Layout | Contents |
 |---|---|---|---|
 | bandgap | spice/bandgap.spice | | Top level |
-| bandgap_core | spice/bandgap_core.spice | layout/bandgap_core.tcl | Q1 at the centre of a 3 by 3 array with the 8 Q2 units, MP1 and MP2 with their matched source resistors, and the bias legs |
+| bandgap_core | spice/bandgap_core.spice | layout/bandgap_core.tcl | Four Q1 units at the centre of an 8 by 8 PNP array with the 32 Q2 units and a dummy ring inside its own guard ring, MP1 and MP2 in a common-centroid row, RS1 and RS2 interdigitated in one array, and the bias legs in a row of their own |
 | core_amp | spice/core_amp.spice | layout/core_amp.tcl | Folded-cascode stage with pgate as its dominant node, common-centroid lvt input pair in one well tied to the tail, bias from its own reference |
 | startup | spice/startup.spice | layout/startup.tcl | Level-sensitive start-up on pgate |
-| trim_ladder | spice/trim_ladder.spice | layout/trim_ladder.tcl | R1, R2b and R2 with 32 taps in one interdigitated array, transmission-gate tree and tap filter |
+| trim_ladder | spice/trim_ladder.spice | layout/trim_ladder.tcl | R1, R2b and R2 with 32 taps in three mirrored stacks with one centroid, transmission-gate tree and tap filter |
 | vref_buffer | spice/vref_buffer.spice | not drawn | Unity-gain buffer, cascoded NMOS input, class-AB output on a bias nearly constant over temperature |
 | test_mux | spice/test_mux.spice | not drawn | Transmission gates from vref or vbe to the test pin |
 | test_access | rtl/test_access.sv | flow/ (sky130hd) | Test-access register: 8-bit mode word, fuse word XOR 01111, reset into mission mode |
