@@ -119,7 +119,7 @@ xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=1   nf=
 
 * miller compensation
 xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.4 MHz crossover at tt and 100 pF
-xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=20   $ 10 kOhm, more peaks the loop gain above 3 MHz when sinking 0.5 mA
+xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=18   $ 9 kOhm, 10 kOhm left a 0 dB plateau at 4 MHz sourcing 0.5 mA into 33 pF
 
 * gn follows gp through this capacitor above a few MHz, because the floating
 * pair alone leaves a pole near the crossover on the nmos side
