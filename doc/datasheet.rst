@@ -127,8 +127,8 @@ typical corner and the worst value with its corner. The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high sheet resistance and
 capacitance) and ff_hot (ff, 1.98 V, 125 C, low sheet resistance and
 capacitance). Rows are taken after one trim at 27 C unless they say
-untrimmed or code 15. Every figure comes from run e7ca906, ``.ci/run`` on a
-clean clone of commit e7ca906 with an empty HOME. The source says what was
+untrimmed or code 15. Every figure comes from run 200e290, ``.ci/run`` on a
+clean clone of commit 200e290 with an empty HOME. The source says what was
 simulated: "extracted" runs the four core cells (bandgap_core, core_amp,
 startup, trim_ladder) as Magic extracts them from their layouts, with the
 buffer and the mux from their schematics, which have no layout. "Model" is
@@ -148,130 +148,130 @@ corner.
      - Status
    * - Temperature coefficient, box method, -40 to 125 C
      - at most 50 ppm/C
-     - 12.9 ppm/C
-     - 27.4 ppm/C (ss_cold)
+     - 12.3 ppm/C
+     - 29.4 ppm/C (ss_cold)
      - extracted
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 25 ppm/C
-     - 12.9 ppm/C
+     - 12.3 ppm/C
      -
      - extracted
      - met
    * - Temperature coefficient over mismatch, 30 samples at each corner
        (stretch, own row)
      - at most 50 ppm/C
-     - 13.6 to 35.4 ppm/C
-     - 51.7 ppm/C (ff_hot sample 20)
+     - 12.1 to 24.7 ppm/C
+     - 44.3 ppm/C (ff_hot sample 26)
      - extracted
-     - missed in 2 of 90
+     - met
    * - VREF at 27 C and code 15 (untrimmed), 30 samples at tt
      - 1.140 to 1.260 V
-     - 1.1895 to 1.2109 V
-     - 1.2109 V (sample 23)
+     - 1.1920 to 1.2030 V
+     - 1.1920 V (sample 4)
      - extracted
      - met
    * - VREF at 27 C after the trim, 30 samples at tt
      - 1.1952 to 1.2048 V
      - 1.1980 to 1.2020 V
-     - 1.1980 V (sample 28)
+     - 1.1980 V (sample 15)
      - extracted
      - met
    * - VREF from a supply ramp at code 15
      - 1.140 to 1.260 V
-     - 1.2006 V
-     - 1.2038 V (ff_hot)
+     - 1.2007 V
+     - 1.2053 V (ff_hot)
      - extracted
      - met
    * - VREF error from 1.200 V at code 15, typical
      - at most 4.8 mV
-     - 0.63 mV
+     - 0.69 mV
      -
      - extracted
      - met
    * - Line regulation, 1.62 to 1.98 V
      - at most 3 mV
-     - 0.155 mV
-     - 0.54 mV (ff_hot)
+     - 0.146 mV
+     - 0.53 mV (ff_hot)
      - extracted
      - met
    * - Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and
        +0.5 mA
      - at least 50 deg
-     - 65.7 deg (100 pF)
-     - 53.6 deg (ff_hot, 100 pF)
+     - 67.5 deg (100 pF)
+     - 53.5 deg (ff_hot, 100 pF)
      - extracted
      - met
    * - Core loop phase margin
      - at least 50 deg
-     - 66.2 deg
-     - 65.0 deg (ff_hot)
+     - 76.5 deg
+     - 74.8 deg (ff_hot)
      - extracted
      - met
    * - Core loop gain at DC (own row)
      - at least 60 dB
-     - 73.7 dB
-     - 65.4 dB (ss_cold)
+     - 73.6 dB
+     - 65.3 dB (ss_cold)
      - extracted
      - met
    * - Core amplifier tail margin over VDS,sat (own row)
      - at least 40 mV
      - 522 mV
-     - 57.8 mV (ss_cold)
+     - 57.6 mV (ss_cold)
      - extracted
      - met
    * - Recovery to 2 mV after a 0.5 mA load step, 10 and 100 pF
      - at most 2 us
-     - 1.48 us
-     - 1.61 us (ss_cold, 10 pF)
+     - 1.40 us
+     - 1.55 us (ss_cold, 10 pF)
      - extracted
      - met
    * - Output noise density at 10 kHz
      - at most 1 uV/rtHz
-     - 0.35 uV/rtHz
-     - 0.41 uV/rtHz (ff_hot)
+     - 0.27 uV/rtHz
+     - 0.31 uV/rtHz (ff_hot)
      - extracted
      - met
    * - Supply current, mission mode
      - at most 180 uA
-     - 111.1 uA
+     - 127.1 uA
      -
      - extracted
      - met
    * - Supply current, mission mode, every corner (own row)
      - at most 180 uA
-     - 111.1 uA
-     - 134.4 uA (ff_hot)
+     - 127.1 uA
+     - 158.9 uA (ff_hot)
      - extracted
      - met
    * - Buffer output stage quiescent current (own row)
      - 35 to 56 uA
      - 47.2 uA
-     - 39.3 uA (ss_cold), 52.2 uA (ff_hot)
+     - 39.3 uA (ss_cold), 52.3 uA (ff_hot)
      - extracted
      - met
    * - Supply rejection at 100 kHz, 100 pF (stretch)
      - at least 40 dB
-     - 21.5 dB
-     - 19.3 dB (ss_cold)
+     - 22.0 dB
+     - 21.2 dB (ss_cold)
      - extracted
      - missed
    * - Supply rejection at the tap at 100 kHz (stretch, own row)
      - at least 44 dB
-     - 31.5 dB
-     - 30.3 dB (ff_hot)
+     - 34.1 dB
+     - 32.8 dB (ff_hot)
      - extracted
      - missed
    * - Ripple added by the buffer at 100 kHz, 100 pF (stretch, own row)
      - at least 50 dB
-     - 23.4 dB
-     - 21.1 dB (ss_cold)
+     - 23.3 dB
+     - 21.0 dB (ss_cold)
      - extracted
      - missed
    * - Start-up after a 2 us or 1 ms supply ramp, VREF within 2 mV
      - at most 100 us
-     - 45.2 us (2 us ramp)
-     - 55.2 us (ss_cold, 2 us ramp)
+     - 33.5 us (2 us ramp)
+     - 45.4 us (ss_cold, 2 us ramp)
      - extracted
      - met
    * - Test pin against VREF
@@ -301,38 +301,38 @@ corner.
    * - VREF after the reset into mission mode against VREF before the test
        words (own row)
      - at most 0.5 mV
-     - 0.00003 mV
-     - 0.002 mV (ff_hot)
+     - 0.00001 mV
+     - 0.001 mV (ff_hot)
      - extracted and logic
      - met
    * - Mirror ratio sigma, MP1 to MP2 (own row)
      - at most 0.22 %
-     - 0.127 %
-     - 0.149 % (ss_cold)
+     - 0.134 %
+     - 0.163 % (ss_cold)
      - extracted
      - met
    * - Core amplifier offset sigma (own row)
      - at most 0.25 mV
-     - 0.221 mV
+     - 0.228 mV
      -
      - extracted
      - met
    * - Model against transistors, VREF at six points not fitted
      - at most 2 mV
-     - 0.37 mV
-     - 0.53 mV (ff_hot)
+     - 0.41 mV
+     - 0.45 mV (ff_hot)
      - model
      - met
    * - Model against transistors, test pin at those points (own row)
      - at most 2 mV
-     - 0.31 mV
-     - 0.45 mV (ff_hot)
+     - 0.30 mV
+     - 0.46 mV (ff_hot)
      - model
      - met
    * - Trim step at 27 C, smallest and largest over 32 codes (own rows)
      - 3.77 to 4.77 mV
-     - 4.26 to 4.27 mV
-     - 4.24 mV (ss_cold), 4.31 mV (ff_hot)
+     - 4.25 to 4.26 mV
+     - 4.23 mV (ss_cold), 4.31 mV (ff_hot)
      - model
      - met
    * - Trim transfer monotonic (own row)
@@ -343,8 +343,8 @@ corner.
      - met
    * - Temperature coefficient after the trim, from the model (own row)
      - at most 50 ppm/C
-     - 18.3 ppm/C
-     - 32.2 ppm/C (ss_cold)
+     - 18.0 ppm/C
+     - 34.6 ppm/C (ss_cold)
      - model
      - met
    * - Register bench failures
@@ -464,7 +464,8 @@ and VBE are read at code 15, and ``trim::code VREF VBE`` (tcl/trim.tcl)
 returns the code. VREF at code k is VBE + P (1 + (k - 15) f), where P is
 the PTAT share VREF - VBE read at code 15 and f is 0.00989, one step of the
 ladder over the share at code 15 (from the tap voltages that the model
-bench read at tt in run 68e8199). The step therefore follows the part's own PTAT term, and a
+bench read at tt in run 68e8199, and the same to four digits for the ladder
+of commit 200e290). The step therefore follows the part's own PTAT term, and a
 part at either untrimmed limit still lands within 0.4 %. The fuse word to
 program is the code XOR 01111.
 
@@ -510,7 +511,7 @@ unknown trim or mux input gives NaN on both outputs.
 ==========================
 
 The curves below come from ``make sim`` on the circuits and benches of commit
-e7ca906, at tt unless the caption names the corners, with the core cells
+200e290, at tt unless the caption names the corners, with the core cells
 extracted.
 
 .. figure:: plots/vref_temperature.png
@@ -537,7 +538,7 @@ extracted.
 =========
 
 The core is drawn as four Magic cells, one Tcl script each in layout/, from
-the kit's device generators. The table gives their areas from run e7ca906.
+the kit's device generators. The table gives their areas from run 200e290.
 
 .. list-table::
    :header-rows: 1
@@ -547,9 +548,11 @@ the kit's device generators. The table gives their areas from run e7ca906.
      - Area (um^2)
      - Structure
    * - bandgap_core
-     - 31,157
-     - Q1 at the centre of a 3 by 3 PNP array with the eight Q2 units, MP1
-       and MP2 common-centroid with their degeneration and bias legs
+     - 35,169
+     - Four Q1 units at the centre of an 8 by 8 PNP array with the 32 Q2
+       units and a ring of dummies inside its own guard ring, MP1 and MP2
+       common-centroid, RS1 and RS2 interdigitated with equal metal, bias
+       legs in a row of their own
    * - core_amp
      - 46,789
      - Common-centroid lvt input pair in one well tied to the tail, fold
@@ -559,10 +562,10 @@ the kit's device generators. The table gives their areas from run e7ca906.
      - 867
      - Sense mirror and pull-up stack
    * - trim_ladder
-     - 10,371
-     - R1, R2b and R2 as one interdigitated array of equal-width segments
-       with end dummies, the tap tree as columns, the tap filter over the
-       array
+     - 31,035
+     - R1, R2b and R2 in three stacks of equal-width segments mirrored about
+       the centre row, with one centroid and end dummies, the tap tree as
+       columns, the tap filter below the array
 
 The buffer, the test mux and the register are not drawn. The register's
 routed block from the flow script is a timing and routing check and is not

@@ -53,8 +53,9 @@ about 7.43 times R1. The same measurement on the transistor-level macro is
 
 The bench zero_tc runs the whole macro at 25, 27 and 29 C and takes the gain
 of the R1 drop that cancels the VBE slope at 27 C. The table gives the result
-of ``make zerotc`` on commit 73aa1f1, with the resistor unit at 0.69 by
-10.85 um (section 3.9) and the four core cells extracted.
+of ``make zerotc`` on commit 200e290, with four Q1 and 32 Q2 units, the
+ladder on 2.85 by 10.88 um units (section 3.33) and the four core cells
+extracted. The zero-TC voltage is read to six digits from the run logs.
 
 .. list-table::
    :header-rows: 1
@@ -65,23 +66,25 @@ of ``make zerotc`` on commit 73aa1f1, with the resistor unit at 0.69 by
      - Gain
      - Zero-TC voltage (V)
    * - tt
-     - 0.7695
-     - 58.06
-     - 7.426
-     - 1.2007
+     - 0.77013
+     - 58.136
+     - 7.406
+     - 1.20069
    * - ss, 1.62 V, high sheet
-     - 0.7704
-     - 57.84
-     - 7.506
-     - 1.2045
+     - 0.77059
+     - 57.888
+     - 7.5052
+     - 1.20505
    * - ff, 1.98 V, low sheet
-     - 0.7690
-     - 58.37
-     - 7.310
-     - 1.1957
+     - 0.76994
+     - 58.484
+     - 7.2693
+     - 1.19507
 
-The three straddle 1.200 V within 5 mV, at a branch current of about
-2.6 uA at tt.
+The three straddle 1.200 V at a junction current of about 2.6 uA at tt, but
+their spread is 9.98 mV and ss sits 0.05 mV past the 5 mV budget (section
+3.33). With one Q1 unit and the 0.69 um ladder, commit 73aa1f1 gave 1.2007,
+1.2045 and 1.1957 V.
 
 3. Failures met
 ===============
@@ -741,6 +744,151 @@ way (Magic DRC, KLayout DRC and ``signoff extract``):
   for the sink filter, one column for the cascode filter), each column wired
   to its bus. LVS adds the parallel areas.
 
+3.32 Four junctions a branch
+----------------------------
+
+The PNP's own IS and xti mismatch was 90 % of the trimmed-TC spread at tt
+(section 6, first table), so Q1 became N separate W0p68L0p68 units and Q2 8N,
+at N times the branch current, with R1, R2 and R2b at 1/N of their
+resistance. N = 4 was taken. Its cost was worked on the schematic before the
+array was drawn:
+
+- MP1 and MP2 must carry four times the current at the same inversion
+  coefficient. Shortening the units from 40/20 to 40/5 gives four times the
+  W/L on the same gate area, so the threshold sigma and the gate load on
+  pgate stay where they were. The estimate of about 200 pF on pgate assumed
+  four times the width at L = 20 um. The bias legs keep their 40/20 units
+  and currents.
+- Start-up at ss_cold (bench startup, ss_cold, on the schematic): 43.6 us
+  for the 2 us ramp and 0 us for the 1 ms ramp, against 55.2 us in run
+  e7ca906.
+- Supply current at tt (bench top, tt, on the schematic): 124.4 uA, under
+  the 150 uA budget. Core loop (bench core_loop, three corners, on the
+  schematic): 75.6 to 78.9 deg and 66.4 to 74.0 dB.
+- The degeneration resistors RS1 and RS2 fell to a quarter of their
+  resistance on the same area, as eight 5.73 by 19.5 um segments.
+
+N = 2 was not simulated. It would cut the PNP share by the square root of
+2 where N = 4 cuts it by 2, and with N = 4 the schematic run of bench tc over
+the 90 samples already reached 49.1 ppm/C (ss_cold sample 8, ``signoff sim
+signoff/bandgap.toml tc --samples 30 --schematic``). Sample numbers do not
+carry over from the schematic to the extracted cells, because the extracted
+netlists order the devices differently and so draw other values; the
+extracted worst is in run 200e290.
+
+3.33 Zero-TC voltage with the wider ladder segments
+---------------------------------------------------
+
+Every ladder resistor became a 2.85 um segment at a quarter of the old
+resistance. The first lengths (units of 11.44 um) were worked from the kit's
+model card of the 2.85 um resistor, and gave 1.2021, 1.2064 and 1.1965 V at
+tt, ss with high sheet and ff with low sheet (bench zero_tc, on the
+schematic), 0.8 mV above the old ladder at tt with VBE 0.8 mV lower. The
+combined models that signoff loads give the 2.85 um segment about 1.3 %
+more resistance than that card and the old 0.69 um unit 1.4 % less (from
+their equations), so R1 came out about 3 % high and the junction current
+low. The
+units went to 11.09 um (1.2011, 1.2055 and 1.1956 V) and then to 10.88 um,
+which gives 1.20069, 1.20505 and 1.19507 V (``make zerotc`` on commit
+200e290, the four core cells extracted; read to six digits from the run
+logs). The adjust segment went to 1.68 um, which puts VREF at code 15 on
+the zero-TC voltage at tt (1.2007 V), and the step segment to 2.3 um, which
+gives steps of 4.25 to 4.26 mV at tt (bench model, tt). With 2.2 um steps
+the working run had read 4.04 to 4.12 mV, which leaves code 0 only 61 mV
+below code 15.
+
+The spread of the three is 9.98 mV, against 9.2 mV for the 0.69 um ladder
+(1.2013, 1.2054 and 1.1962 V, bench zero_tc on the schematic of commit
+40a9eaf), and the budget's window of 1.200 V within 5 mV is 10 mV wide. So
+the ss end sits 0.05 mV past 1.205 V. Unit lengths of 10.86 and 10.84 um
+gave 1.20508 and 1.20498 V at ss and 1.19499 and 1.19495 V at ff, moving
+the ends by up to 0.1 mV in either direction, with the same figures at a
+relative tolerance of 1e-6. That is the resolution of the bench's slope over
+4 K, so no length holds both ends inside the window by more than it. The
+model equations point to the poly CD of the FET corners, which widens every
+resistor by about 11 nm at ss and narrows it at ff and so offsets 1.5 % of
+the sheet corner in a 0.69 um segment but 0.35 % in a 2.85 um one. That
+cause was not isolated by a run. The miss stays in signoff/pending.
+
+3.34 Floating ladder dummies
+----------------------------
+
+In the first signoff run of the drawn cells, row amp_phase_margin gave no
+value: bench core_loop found the operating point off the working point at
+every corner. The ladder's eight dummy segments had both heads shorted and
+nothing else, so the extracted netlist held nodes with no DC path (singular
+matrix at two dummy nets), ngspice fell back to a transient operating point,
+and the loop settled elsewhere. Each dummy is now tied to a substrate tap
+beyond the array end. The tap strip of bandgap_core moved into
+layout/draw.tcl for it.
+
+3.35 Guard ring of the PNP array
+--------------------------------
+
+The first guard ring of the 8 by 8 array stood 0.375 um from the array's
+p+ implant, and KLayout's deck reported 36 psdm.1 errors (0.38 um). The ring
+was moved 0.3 um further out.
+
+3.36 Drawing the PNP array and the degeneration
+-----------------------------------------------
+
+bandgap_core was drawn again (DR-29, DR-30). The PNP array is 8 by 8 kit
+cells, the four Q1 units at its centre, the 32 Q2 units around them and 28
+dummies in the outer ring, inside a p+ guard ring to vss whose metal returns
+to the vss port apart from the mirror's tap strip. Every emitter carries the
+same metal 2 bar of 2.8 by 0.4 um, 1.2 um to the a track on its left and the
+c track on its right, and only the via at one end picks the net, so Q1 and
+Q2 have equal stubs. The Q1 and Q2 emitter centroids are the same point of
+the GDS. MP1 and MP2 stand in one row as d 1 2 2 1 1 2 2 1 1 2 2 1 d, the
+bias legs in a row of their own at L = 20 um. RS1 and RS2 are one array,
+d 2 2 1 1 1 1 2 2 1 1 2 2 2 2 1 1 d, RS2 being RS1 turned about the array
+centre, and every supply and source line runs outside the array in metal 3.
+Read from the built GDS with a KLayout script that is not kept in the
+project, the metal over the bodies is equal for both sources (local
+interconnect 7.334 um^2 and metal 1 2.276 um^2 each, the kit's head metal,
+and no metal 2 or above), and each source has two metal 2 straps and five
+metal 1 links. The cell is 35,169 um^2 (was 31,157 um^2).
+
+3.37 Drawing the ladder
+-----------------------
+
+trim_ladder was drawn again (DR-31, DR-32) in three stacks. The two side
+stacks hold units only, mirror each other about the centre stack and read
+A B A B A B R A B A B A B from the centre line outwards (A an R2 unit, B an
+R2b unit, R an R1 unit), so R1 is split over both side stacks, mirrored
+about the centre row. The centre stack holds the odd unit, the adjust
+segment and the steps of R2 on even rows and of R2b on odd rows, two steps
+to a row. The centroids of the resistor bodies, weighted by body area and
+attributed by the script's placement order, were read from the GDS built
+from commit 200e290: the three share one x, and R2 and R2b sit 0.06 um
+above and below R1 (0.12 um apart), against 2.9 um between R2 and R1
+before. The script places the kit's generators for every resistor and
+transistor, draws with layout/draw.tcl, and takes positions from counts and
+bounding boxes. It has 571 lines against 652, because it assigns its own
+strap lanes beside each stack. The 100 by 100 um filter capacitor is still
+painted, since the MIM generator stops at 30 by 30 um, and it now stands
+below the array and the tree instead of over them, which makes the cell
+31,035 um^2 (was 10,371 um^2).
+
+3.38 Buffer margin on its gain plateau
+--------------------------------------
+
+Run 5aa66b3 failed row buffer_phase_margin with 45.7 deg at tt, 33 pF, the
+buffer sourcing 0.5 mA. There the loop gain runs flat near 0 dB from about
+2.5 to 6 MHz (0.66 dB at 2.5 MHz and 0.30 dB at 4 MHz), the zero of the
+Miller capacitor and its 10 kOhm resistor against the output stage's gm at
+that load, so the first 0 dB crossing jumps between about 2.5 and 6 MHz on
+small changes. The circuits of commit 40a9eaf read 0.02 dB at 4 MHz and
+55.0 deg at 5.6 MHz (bench buffer_loop, tt, 33 pF, on the schematic), and
+the new core and ladder moved the plateau up by about 0.3 dB. An ibias 1.8 %
+higher gave 41.2 deg, 1.8 % lower 48.6 deg. The zero resistor went from
+20 to 18 um (about 9 kOhm), which puts the plateau under 0 dB and gives
+90.9 deg there. The worst case is then ff_hot at 100 pF with 53.5 deg, against
+54.6 deg at 10 kOhm, and the load step recovers in 1.55 us at worst (bench
+buffer_loop and load_step at the three corners, on the schematic). Lengths
+of 19 and 17 um (9.5 and 8.5 kOhm) gave 54.0 and 52.9 deg at ff_hot with
+100 pF.
+
 4. Headroom at ss, -40 C, 1.62 V
 ================================
 
@@ -962,6 +1110,17 @@ needed mending. Three figures are worth knowing:
   of all corners and crossings.
 
 
+5.3 Four junctions a branch
+---------------------------
+
+After the change of 3.32 only the crossing that the supply-current and
+start-up budgets name was run: benches top and startup at ff, 125 C, 1.62 V
+with low sheet resistance (``signoff sim signoff/bandgap.toml top startup
+--corner ff_hot --at temp=125 --at vdd=1.62``, circuits of commit 200e290,
+cells extracted). The supply current is 150.7 uA, VREF at code 15 is
+1.2048 V at 125 C, and the 2 us and 1 ms ramps settle in 27.8 and 0 us to
+1.2048 V. The other crossings of 5.2 were not run again.
+
 6. Shares of the trimmed TC spread
 ==================================
 
@@ -972,10 +1131,11 @@ parameters to zero after the header: PNP
 (sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is and _bf), MOSFET (sw_mm_vth0 of
 nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, and sw_mm_tox_lv) and
 resistor (sw_mm_sky130_fd_pr__res_high_po). The command was ``signoff sim
-signoff/bandgap.toml tc --corner tt --samples 30``; the samples keep their
-seeds, so each sample is the same part with one source removed. The row
-with all sources is row tc_mismatch at tt in run 73aa1f1. The nominal TC is
-14.3 ppm/C, and the excess is a sample's TC less that.
+signoff/bandgap.toml tc --corner tt --samples 30`` on the circuits of commit
+200e290; the samples keep their seeds, so each sample is the same part with
+one source removed. The row with all sources is row tc_mismatch at tt in run
+200e290. The nominal TC is 12.3 ppm/C, and the excess is a sample's TC less
+that.
 
 .. list-table::
    :header-rows: 1
@@ -988,49 +1148,47 @@ with all sources is row tc_mismatch at tt in run 73aa1f1. The nominal TC is
      - RMS excess (ppm/C)
      - Excess variance removed
    * - all sources
-     - 13.1
-     - 40.2
-     - 21.8
-     - 7.8
-     - 10.8
+     - 12.1
+     - 24.7
+     - 16.2
+     - 3.2
+     - 5.1
      -
    * - PNP off
-     - 13.2
-     - 24.3
-     - 15.9
-     - 3.0
-     - 3.4
-     - 90 %
+     - 12.4
+     - 22.6
+     - 15.6
+     - 2.5
+     - 4.2
+     - 31 %
    * - MOSFET off
-     - 13.3
-     - 37.8
-     - 21.0
-     - 6.5
-     - 9.3
-     - 26 %
+     - 12.0
+     - 26.6
+     - 15.2
+     - 3.0
+     - 4.2
+     - 32 %
    * - resistor off
-     - 12.7
-     - 43.0
-     - 21.7
-     - 7.8
-     - 10.7
-     - 2 %
+     - 12.8
+     - 23.1
+     - 16.4
+     - 2.7
+     - 4.9
+     - 4 %
 
-The shares do not add to 100 %, because the box method takes the spread of
-a bowed curve whose slope the sources move together. The PNP's own mismatch
-is most of the spread: the kit applies the IS mismatch of each unit to its
-xti too, which bends VBE over temperature in a way that the trim at 27 C
-cannot see. The MOSFET share (amplifier offset and mirror ratio, left as
-slope by the one-point trim) is about a quarter after the degeneration of
-3.18, and the matched resistor array adds almost nothing. The worst tt
-samples are those with a large PNP term: sample 22, the worst at 40.2,
-reads 16.7 without the PNP and 30.1 without the MOSFETs, and sample 11
-reads 38.7, 14.1 and 37.8. The two ss_cold samples over 50 ppm/C in run
-73aa1f1 were not decomposed. What
-is left to cut is the PNP term, by a larger unit array (the sigma of IS
-falls as the square root of the area) or by the curvature correction that
-the specification names as later work; both move the core's sizes and its
-layout, and neither was tried in this revision.
+With four junctions a branch the RMS excess at tt fell from 10.8 to
+5.1 ppm/C, and the worst tt sample from 40.2 to 24.7 ppm/C. The PNP's own
+mismatch, 90 % of the excess variance with one Q1 unit (run 73aa1f1: 13.1 to
+40.2 ppm/C with all sources, 13.2 to 24.3 with the PNP off), is now about a
+third, level with the MOSFET share (amplifier offset and mirror ratio, left
+as slope by the one-point trim), and the matched resistor array still adds
+little. The shares do not add to 100 %, because the box method takes the
+spread of a bowed curve whose slope the sources move together. The worst
+tt sample, 22, reads 14.5 without the PNP, 16.0 without the MOSFETs and
+18.3 without the resistors. Over the three corners the worst sample is now
+at ff_hot (row tc_mismatch in run 200e290), and the nominal bow at ss_cold,
+29.4 ppm/C, is the largest term left, which the curvature correction
+addresses.
 
 7. Run times
 ============
@@ -1056,7 +1214,15 @@ cores, with four bench runs of ``signoff sim`` beside it one at a time)
 took 1,491 s in all. signoff/bandgap.toml spent 1,295 s in its spec check and
 74 s on its three faults, signoff/core.toml 15 s of DRC, 8 s of LVS and
 extraction, 112 s of spec and 5 s of faults, under the 30-minute budget.
-Bench buffer_loop now solves three loads at each capacitance. The table
+Bench buffer_loop now solves three loads at each capacitance.
+
+Run 200e290 (``.ci/run`` on a clean clone of commit 200e290, empty HOME, 8
+cores, nothing else running) took 1,587 s in all. signoff/bandgap.toml
+spent 1,368 s in its spec check and 83 s on its three faults,
+signoff/core.toml 14 s of DRC, 4 s of LVS, 3 s of extraction, 118 s of spec
+and 6 s of faults. Four junctions a branch and the 64-unit PNP array added
+about 1.5 minutes to run e7ca906, and the whole run is 3.6 minutes under the
+30-minute budget. The table
 below is run 73aa1f1.
 
 .. list-table::

@@ -37,7 +37,8 @@ present circuits.
      - Measure the zero-TC voltage at tt, ss with high sheet and ff with low
        sheet, and set the branch current so that the three straddle 1.200 V.
      - ``make zerotc``, recorded in the design notes; tc row
-     - run: 1.2007, 1.2045 and 1.1957 V
+     - run: 1.20069, 1.20505 and 1.19507 V, ss 0.05 mV past the 5 mV
+       budget, pending
    * - DR-2
      - The one-point trim turns non-PTAT errors (amplifier and buffer offset,
        xti mismatch) into slope, about 23 ppm/C per mV of amplifier offset.
@@ -45,7 +46,7 @@ present circuits.
      - Non-PTAT budget of 2.4 mV at VREF, amplifier input devices sized for
        0.25 mV, and the trimmed TC printed over 30 samples.
      - tc_mismatch row (tt, ss_cold, ff_hot)
-     - run: open, 53.0 ppm/C worst of 90
+     - run: met, 44.3 ppm/C worst of 90
    * - DR-3
      - At ss, -40 C and 1.62 V the lvt input pair and its tail get about
        0.75 V. A narrow pair, a well on vdd or a tail mirrored from pgate
@@ -228,9 +229,10 @@ present circuits.
    * - DR-27
      - The minimum PNP's own mismatch sets the trimmed-TC spread.
      - serious (own stretch row)
-     - Q1 as N units, Q2 as 8N (architecture 8.2).
-     - tc_mismatch
-     - open, with the trimmed-TC change
+     - Q1 as four units and Q2 as 32 at four times the branch current, MP1
+       and MP2 at 40/5 on the old gate area.
+     - tc_mismatch, decomposition in the design notes
+     - run: met
    * - DR-28
      - The Miller capacitor's plates covered the amplifier's input pair.
      - serious
@@ -243,9 +245,12 @@ present circuits.
        without dummies, R1 off the centroid of R2 and R2b, a long ladder
        script.
      - moderate to minor
-     - Redraw of bandgap_core and trim_ladder (architecture 8.4).
+     - bandgap_core: 8 by 8 PNP array with a dummy ring and its own guard
+       ring, equal emitter bars, no metal over RS1 and RS2 but the heads.
+       trim_ladder: three mirrored stacks with one centroid, drawn from the
+       kit's generators and layout/draw.tcl.
      - drawn core, tc_mismatch, mirror_mismatch
-     - open, with the trimmed-TC change
+     - run: met; the ladder script is 571 lines
    * - DR-33 to DR-35
      - The model hides start-up and range, the trim procedure clamps in
        silence, the README lacks requirements.
@@ -264,9 +269,10 @@ present circuits.
      - Four times the branch current slows the start-up; the supply-current
        budget did not add up.
      - serious
-     - N chosen from its cost; 150 uA at tt and 180 uA at every corner.
+     - N = 4 with MP1 and MP2 shortened to keep the pgate load; 150 uA at
+       tt and 180 uA at every corner.
      - startup; supply_current and supply_current_corners
-     - open for N; the row at every corner is met
+     - run: met
    * - DR-39
      - A folded stage missed line regulation through its bias.
      - serious
@@ -297,7 +303,10 @@ is ``make signoff`` on commit 73aa1f1: both configurations, with the four
 core cells extracted from their layouts in every row and the buffer and the
 mux from their schematics. Run 68e8199 is ``.ci/run`` on a clean clone of
 commit 68e8199 with an empty HOME, the same circuits with the model, the
-register and the trim procedure added. Run e7ca906 is ``.ci/run`` on a
+register and the trim procedure added. Run 200e290 is ``.ci/run`` on a
+clean clone of commit 200e290 with an empty HOME: four Q1 and 32 Q2 units,
+bandgap_core and trim_ladder drawn again, every row on the four core cells
+extracted. Run e7ca906 is ``.ci/run`` on a
 clean clone of commit e7ca906 with an empty HOME: the folded-cascode core
 amplifier drawn and extracted with the three other core cells, and the
 repaired buffer from its schematic. The runs of the core alone are the core block
@@ -311,10 +320,12 @@ notes with their sections.
    * - ID
      - Run and result
    * - DR-1
-     - ``make zerotc`` on commit 73aa1f1 (bench zero_tc at tt, ss_cold and
+     - ``make zerotc`` on commit 200e290 (bench zero_tc at tt, ss_cold and
        ff_hot, at 27 C, core cells extracted): the zero-TC voltages are
-       1.2007 V at tt, 1.2045 V at ss with high sheet and 1.1957 V at ff with
-       low sheet, at about 2.6 uA.
+       1.20069 V at tt, 1.20505 V at ss with high sheet and 1.19507 V at ff
+       with low sheet, at about 2.6 uA a junction. The spread is 9.98 mV, so
+       ss sits 0.05 mV past the 5 mV budget (design notes 3.33), which stays
+       in signoff/pending. Commit 73aa1f1 gave 1.2007, 1.2045 and 1.1957 V.
    * - DR-2
      - Row tc_mismatch in run 73aa1f1: 12.2 to 53.0 ppm/C over 90 samples
        (30 at each corner), with two ss_cold samples over 50 ppm/C. The
@@ -429,14 +440,43 @@ notes with their sections.
        replica tail unit of bench core_loop. The old stage had 40.4 mV by the
        same bench (0.120 V against 0.080 V), not the 0.150 V against 0.070 V
        that section 4 of the design notes gives for the first cut.
+   * - DR-27
+     - Row tc_mismatch in run 200e290: 10.4 to 44.3 ppm/C over 90 samples,
+       the worst at ff_hot sample 26, and 12.1 to 24.7 ppm/C at tt (was 13.1
+       to 40.2). The decomposition of design notes section 6 puts the PNP
+       share of the excess variance at tt at 31 %, against 90 % with one Q1
+       unit. ``make zerotc`` as DR-1.
    * - DR-28
      - ``signoff run signoff/core.toml`` in run e7ca906: core_amp matches in
        LVS with zero DRC errors in Magic and KLayout, both MIM capacitors
        stand beside the pair. Row amplifier_offset on the extracted cell:
        0.221 mV over 30 samples at tt.
+   * - DR-29, DR-30
+     - ``signoff run signoff/core.toml`` in run 200e290: bandgap_core
+       matches in LVS with zero DRC errors in Magic and KLayout. Read from
+       the built GDS (design notes 3.36): equal metal over RS1 and RS2 (local
+       interconnect 7.334 um^2 and metal 1 2.276 um^2 each, no metal 2 or
+       above), two metal 2 straps and five metal 1 links on each source,
+       equal emitter bars, Q1 and Q2 centroids on one point, 28 dummies and
+       a guard ring with its own return. Row mirror_mismatch: 0.134 % at tt
+       and 0.163 % at ss_cold.
+   * - DR-31, DR-32
+     - ``signoff run signoff/core.toml`` in run 200e290: trim_ladder matches
+       in LVS with zero DRC errors in both tools. Centroids from the built
+       GDS (design notes 3.37): R1, R2 and R2b share one x, R2 and R2b sit
+       0.06 um either side of R1 in y. The script uses the kit's generators
+       and layout/draw.tcl and takes positions from counts and bounding
+       boxes; the planted step fault still builds, passes DRC and LVS and is
+       caught by trim_step_smallest.
    * - DR-36
      - The scratch attempts of design notes 3.28 (bench buffer_loop at three
        loads, top, startup and load_step).
+   * - DR-37, DR-38
+     - Bench startup at ss_cold on the schematic before the array was drawn
+       (design notes 3.32): 43.6 us. Run 200e290: row startup at most
+       45.4 us (ss_cold, 2 us ramp); supply_current 127.1 uA at tt and
+       supply_current_corners at most 158.9 uA (ff_hot); at ff, 125 C,
+       1.62 V 150.7 uA and 27.8 us (design notes 5.3).
    * - DR-39
      - Row line_regulation in run e7ca906: at most 0.53 mV (ff_hot).
    * - DR-40

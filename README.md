@@ -65,9 +65,9 @@ The diagram shows the signal path and the blocks of spice/.
 
 ## 2 Results
 
-Every figure below comes from one run, named run e7ca906: `.ci/run` on a
-clean clone of commit e7ca906 with an empty HOME, which ran `signoff run` on
-both configurations in 24.9 minutes on 8 cores. Both signoff/core.toml and
+Every figure below comes from one run, named run 200e290: `.ci/run` on a
+clean clone of commit 200e290 with an empty HOME, which ran `signoff run` on
+both configurations in 26.4 minutes on 8 cores. Both signoff/core.toml and
 signoff/bandgap.toml ended SIGNOFF PASS; the missed rows below are stretch
 rows, which gate nothing and stay in signoff/pending with their records. The
 Source column says what was simulated: "extracted" rows run the four core
@@ -84,51 +84,57 @@ gives the typical value of each row beside its worst.
 
 | Row | Limit | Worst (corner) | Range | Source | Status |
 |---|---|---|---|---|---|
-| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 27.4 ppm/C (ss_cold) | 12.9 to 27.4 | extracted | met |
-| TC at typical (stretch) | at most 25 ppm/C | 12.9 ppm/C (tt) |  | extracted | met |
-| TC over 30 mismatch samples at tt, ss_cold and ff_hot (stretch, own row) | at most 50 ppm/C | 51.7 ppm/C (ff_hot sample 20) | 10.2 to 51.7 | extracted | missed (2 of 90) |
-| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.2109 V | 1.1895 to 1.2109 | extracted | met |
+| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 29.4 ppm/C (ss_cold) | 12.3 to 29.4 | extracted | met |
+| TC at typical (stretch) | at most 25 ppm/C | 12.3 ppm/C (tt) |  | extracted | met |
+| TC over 30 mismatch samples at tt, ss_cold and ff_hot (stretch, own row) | at most 50 ppm/C | 44.3 ppm/C (ff_hot sample 26) | 10.4 to 44.3 | extracted | met |
+| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.1920 V | 1.1920 to 1.2030 | extracted | met |
 | VREF at 27 C after the trim, 30 mismatch samples at tt | 1.1952 to 1.2048 V | 1.1980 V | 1.1980 to 1.2020 | extracted | met |
-| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.63 mV (tt) |  | extracted | met |
-| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2038 V (ff_hot) | 1.1984 to 1.2038 | extracted | met |
-| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.54 mV (ff_hot) | 0.040 to 0.54 | extracted | met |
-| Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and +0.5 mA | at least 50 deg | 53.6 deg (ff_hot, 100 pF, no load) | 53.6 to 114.9 | extracted | met |
-| Core loop phase margin | at least 50 deg | 65.0 deg (ff_hot) | 65.0 to 68.1 | extracted | met |
-| Core loop gain at DC (own row) | at least 60 dB | 65.4 dB (ss_cold) | 65.4 to 73.7 | extracted | met |
-| Core amplifier tail margin over VDS,sat (own row) | at least 40 mV | 57.8 mV (ss_cold) | 57.8 to 1,084 | extracted | met |
-| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.61 us (ss_cold, 10 pF) | 1.44 to 1.61 | extracted | met |
-| Output noise at 10 kHz | at most 1 uV/rtHz | 0.41 uV/rtHz (ff_hot) | 0.31 to 0.41 | extracted | met |
-| Supply current at tt | at most 180 uA | 111.1 uA |  | extracted | met |
-| Supply current at every corner (own row) | at most 180 uA | 134.4 uA (ff_hot) | 91.0 to 134.4 | extracted | met |
-| Buffer output stage quiescent current (own row) | 35 to 56 uA, a spread within 1.6 | 39.3 and 52.2 uA (ss_cold, ff_hot) | 39.3 to 52.2 | extracted | met |
-| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | 19.3 dB (ss_cold) | 19.3 to 22.8 | extracted | missed |
-| PSRR at the tap at 100 kHz (stretch, own row) | at least 44 dB | 30.3 dB (ff_hot) | 30.3 to 33.1 | extracted | missed |
-| Ripple added by the buffer at 100 kHz (stretch, own row) | at least 50 dB | 21.1 dB (ss_cold) | 21.1 to 25.6 | extracted | missed |
-| Start-up, 2 us and 1 ms supply ramps | at most 100 us | 55.2 us (ss_cold, 2 us ramp) | 0 to 55.2 | extracted | met |
+| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.69 mV (tt) |  | extracted | met |
+| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2053 V (ff_hot) | 1.1979 to 1.2053 | extracted | met |
+| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.53 mV (ff_hot) | 0.037 to 0.53 | extracted | met |
+| Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and +0.5 mA | at least 50 deg | 53.5 deg (ff_hot, 100 pF) | 53.5 to 113.4 | extracted | met |
+| Core loop phase margin | at least 50 deg | 74.8 deg (ff_hot) | 74.8 to 78.0 | extracted | met |
+| Core loop gain at DC (own row) | at least 60 dB | 65.3 dB (ss_cold) | 65.3 to 73.6 | extracted | met |
+| Core amplifier tail margin over VDS,sat (own row) | at least 40 mV | 57.6 mV (ss_cold) | 57.6 to 1,083 | extracted | met |
+| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.55 us (ss_cold, 10 pF) | 1.35 to 1.55 | extracted | met |
+| Output noise at 10 kHz | at most 1 uV/rtHz | 0.31 uV/rtHz (ff_hot) | 0.24 to 0.31 | extracted | met |
+| Supply current at tt | at most 180 uA | 127.1 uA |  | extracted | met |
+| Supply current at every corner (own row) | at most 180 uA | 158.9 uA (ff_hot) | 102.0 to 158.9 | extracted | met |
+| Buffer output stage quiescent current (own row) | 35 to 56 uA, a spread within 1.6 | 39.3 and 52.3 uA (ss_cold, ff_hot) | 39.3 to 52.3 | extracted | met |
+| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | 21.2 dB (ss_cold) | 21.2 to 23.4 | extracted | missed |
+| PSRR at the tap at 100 kHz (stretch, own row) | at least 44 dB | 32.8 dB (ff_hot) | 32.8 to 51.7 | extracted | missed |
+| Ripple added by the buffer at 100 kHz (stretch, own row) | at least 50 dB | 21.0 dB (ss_cold) | 21.0 to 25.5 | extracted | missed |
+| Start-up, 2 us and 1 ms supply ramps | at most 100 us | 45.4 us (ss_cold, 2 us ramp) | 0 to 45.4 | extracted | met |
 | Test pin against VREF | at most 0.5 mV | 0.005 mV (ss_cold) |  | extracted | met |
 | Test pin against VBE, after vbe onto a discharged pin | at most 0.5 mV | 0.006 mV (ss_cold) |  | extracted | met |
-| Mirror ratio sigma, 30 samples at tt and ss_cold (own row) | at most 0.22 % | 0.149 % (ss_cold) | 0.127 to 0.149 | extracted | met |
-| Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.221 mV |  | extracted | met |
-| Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 27.4 ppm/C, 65.0 deg, 55.2 us, 1.1983 V | | extracted | met |
+| Mirror ratio sigma, 30 samples at tt and ss_cold (own row) | at most 0.22 % | 0.163 % (ss_cold) | 0.134 to 0.163 | extracted | met |
+| Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.228 mV |  | extracted | met |
+| Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 29.4 ppm/C, 74.8 deg, 45.4 us, 1.1991 V | | extracted | met |
 | Drawn core: DRC in Magic and KLayout, LVS in netgen, 4 cells | zero errors, match | 0 errors, 4 matches | | layout | met |
 | Test pin against VREF and VBE, mux set by the register in d_cosim (own rows) | at most 0.5 mV | 0.006 mV (ss_cold, VBE) | 0.0010 to 0.0063 | extracted and logic | met |
-| VREF after the reset into mission mode (own row) | at most 0.5 mV | 0.002 mV (ff_hot) | | extracted and logic | met |
-| Model against transistors, VREF at six points not fitted | at most 2 mV | 0.53 mV (ff_hot) | 0.32 to 0.53 | model | met |
-| Model against transistors, test pin (own row) | at most 2 mV | 0.45 mV (ff_hot) | 0.26 to 0.45 | model | met |
-| Trim step at 27 C over all 32 codes (own rows) | 3.77 to 4.77 mV | 4.24 mV (ss_cold), 4.31 mV (ff_hot) | 4.24 to 4.31 | model | met |
+| VREF after the reset into mission mode (own row) | at most 0.5 mV | 0.001 mV (ff_hot) | | extracted and logic | met |
+| Model against transistors, VREF at six points not fitted | at most 2 mV | 0.45 mV (ff_hot) | 0.41 to 0.45 | model | met |
+| Model against transistors, test pin (own row) | at most 2 mV | 0.46 mV (ff_hot) | 0.24 to 0.46 | model | met |
+| Trim step at 27 C over all 32 codes (own rows) | 3.77 to 4.77 mV | 4.23 mV (ss_cold), 4.31 mV (ff_hot) | 4.23 to 4.31 | model | met |
 | Trim transfer monotonic (own row) | every step positive | yes | | model | met |
-| TC after the trim, from the model (own row) | at most 50 ppm/C | 32.2 ppm/C (ss_cold) | 12.4 to 32.2 | model | met |
+| TC after the trim, from the model (own row) | at most 50 ppm/C | 34.6 ppm/C (ss_cold) | 14.4 to 34.6 | model | met |
 | Register bench failures, unknown outputs after reset | 0 | 0 and 0 | | logic | met |
 | Register setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 10.87 ns, 0.15 ns | | logic | met |
 | Register routing violations | 0 | 0 | | logic | met |
 
 The planted faults are caught in the same run: swapped core amplifier inputs
-(row function_typical, 399 mV), one Q2 unit strapped to node a in the layout
-(LVS of bandgap_core), step 16 of the ladder at half its length in the
-schematic and the layout alike (row trim_step_smallest, 2.79 mV), and the
-fuse key of the register off by one bit (row logic_bench, 832 failed checks).
-The areas of the drawn cells are 31,157 um^2 (bandgap_core), 46,789 um^2
-(core_amp), 867 um^2 (startup) and 10,371 um^2 (trim_ladder).
+(row function_typical, 308.8 mV), one Q2 unit strapped to node a in the
+layout (LVS of bandgap_core), step 16 of the ladder at half its length in
+the schematic and the layout alike (row trim_step_smallest, 2.86 mV), and
+the fuse key of the register off by one bit (row logic_bench, 832 failed
+checks). The areas of the drawn cells are 35,169 um^2 (bandgap_core),
+46,789 um^2 (core_amp), 867 um^2 (startup) and 31,035 um^2 (trim_ladder).
+
+The zero-TC voltage of the core, the design point that the branch current
+sets, is 1.20069, 1.20505 and 1.19507 V at tt, ss with high sheet and ff
+with low sheet (`make zerotc` on commit 200e290). Its budget of 1.200 V
+within 5 mV is missed at ss by 0.05 mV, and the miss stays in
+signoff/pending (design notes 3.33).
 
 The main curves of `make sim` are in doc/plots: the supply ramp with both mux
 states (top_startup.png), VREF after the trim against temperature at the
