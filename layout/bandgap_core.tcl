@@ -62,29 +62,23 @@ array set track {a -1.2  c 1.2}
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Place a generated device with its bounding box centred on (x, y).
+# Place a device of the size tables centred on (x, y), turned by 90 degrees
+# when the first argument is "turn".
 proc place {name device x y args} {
     global gen w l
     set turn 0
     if {[lindex $args 0] eq "turn"} {
-        set turn 1
+        set turn 90
         set args [lrange $args 1 end]
     }
-    box values $x $y $x $y
     if {[string match *pnp* $gen($device)]} {
-        magic::gencell sky130::$gen($device) $name
+        set keys {}
     } elseif {[string match *res* $gen($device)]} {
-        magic::gencell sky130::$gen($device) $name l $l($device) {*}$args
+        set keys [list l $l($device)]
     } else {
-        magic::gencell sky130::$gen($device) $name w $w($device) l $l($device) \
-            nf 1 guard 0 {*}$args
+        set keys [list w $w($device) l $l($device) nf 1 guard 0]
     }
-    select cell $name
-    if {$turn} { rotate 90 }
-    lassign [box values] x0 y0 x1 y1
-    move e [expr {$x - ($x0 + $x1) / 2.0}]
-    move n [expr {$y - ($y0 + $y1) / 2.0}]
-    select clear
+    place_device $name $gen($device) $turn $x $y {*}$keys {*}$args
 }
 
 # four sides of width t inside the box

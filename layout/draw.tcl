@@ -114,10 +114,13 @@ proc place_device {name generator turn x y args} {
     centre_on $name $x $y
 }
 
+# value on the 5 nm grid
+proc snap5 {value} { expr {round($value * 200) / 200.0} }
+
 proc centre_on {name x y} {
     lassign [bounds $name] x0 y0 x1 y1
-    set dx [expr {round(($x - ($x0 + $x1) / 2.0) * 200) / 200.0}]
-    set dy [expr {round(($y - ($y0 + $y1) / 2.0) * 200) / 200.0}]
+    set dx [snap5 [expr {$x - ($x0 + $x1) / 2.0}]]
+    set dy [snap5 [expr {$y - ($y0 + $y1) / 2.0}]]
     select cell $name
     if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um }
     if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um }
