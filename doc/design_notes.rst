@@ -864,7 +864,7 @@ from commit 200e290: the three share one x, and R2 and R2b sit 0.06 um
 above and below R1 (0.12 um apart), against 2.9 um between R2 and R1
 before. The script places the kit's generators for every resistor and
 transistor, draws with layout/draw.tcl, and takes positions from counts and
-bounding boxes. It has 571 lines against 652, because it assigns its own
+bounding boxes. It has 569 lines against 652, because it assigns its own
 strap lanes beside each stack. The 100 by 100 um filter capacitor is still
 painted, since the MIM generator stops at 30 by 30 um, and it now stands
 below the array and the tree instead of over them, which makes the cell

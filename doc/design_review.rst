@@ -250,7 +250,7 @@ present circuits.
        trim_ladder: three mirrored stacks with one centroid, drawn from the
        kit's generators and layout/draw.tcl.
      - drawn core, tc_mismatch, mirror_mismatch
-     - run: met; the ladder script is 571 lines
+     - run: met; the ladder script is 569 lines
    * - DR-33 to DR-35
      - The model hides start-up and range, the trim procedure clamps in
        silence, the README lacks requirements.

@@ -132,7 +132,7 @@ checks). The areas of the drawn cells are 35,169 um^2 (bandgap_core),
 
 The zero-TC voltage of the core, the design point that the branch current
 sets, is 1.20069, 1.20505 and 1.19507 V at tt, ss with high sheet and ff
-with low sheet (`make zerotc` on commit 200e290). Its budget of 1.200 V
+with low sheet (`make zerotc` on commit 200e290, core cells extracted). Its budget of 1.200 V
 within 5 mV is missed at ss by 0.05 mV, and the miss stays in
 signoff/pending (design notes 3.33).
 
