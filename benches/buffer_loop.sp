@@ -55,8 +55,10 @@ set num_threads=1
 * Each load is solved twice, for voltage and then current injection. The
 * operating point must be the working point; a retry by optran is no use
 * here, because ngspice returns zeros for the analysis that follows it.
+* The loads of 30 to 100 uA either way cross the class-AB handover, where
+* the output device that carries the load changes.
 let pm_worst = 1000
-foreach load -0.5m 0 0.5m
+foreach load -0.5m -100u -70u -50u -30u 0 30u 50u 70u 100u 0.5m
   alterparam load=$load
   foreach inject 1 0
     alterparam inject=$inject
@@ -90,7 +92,7 @@ foreach load -0.5m 0 0.5m
   end
 end
 
-* worst over the three loads
+* worst over the loads
 let pm_deg = pm_worst
 echo "pm_deg = $&pm_deg"
 .endc
