@@ -17,9 +17,9 @@ xmnt2    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=
 xmnt3    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
 xmnt4    tail   ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
 
-* floating pair sink, half a unit from two in series
-xmnf1    gn     nu     nsink  vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnm
-xmnf2    nsink  nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnm
+* floating pair sink, one unit from two in series
+xmnf1    gn     nu     nsink  vss    sky130_fd_pr__nfet_01v8     w=10  l=8   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ two units of xmnm
+xmnf2    nsink  nu     vss    vss    sky130_fd_pr__nfet_01v8     w=10  l=8   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ two units of xmnm
 
 * pmos bias line
 xmnp     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmnb
@@ -84,8 +84,8 @@ xmpl2    gp     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4   nf=
 
 * This copy of the floating pair sink loads the mirror input, so the mirror
 * itself feeds the floating pair and no pmos source is needed on gp.
-xmns1    mirror nu     ns     vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf1
-xmns2    ns     nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ matched to xmnf2
+xmns1    mirror nu     ns     vss    sky130_fd_pr__nfet_01v8     w=10  l=8   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ matched to xmnf1
+xmns2    ns     nu     vss    vss    sky130_fd_pr__nfet_01v8     w=10  l=8   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ matched to xmnf2
 
 * ------------------------------------------------------------------------------
 * Class-AB control
@@ -94,27 +94,29 @@ xmns2    ns     nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=
 * Each translinear loop runs its devices at the L of its output device, so the
 * quiescent current follows the flat unit with little change over process.
 
-* floating pair
-xmfp     gn     vbp    gp     gp     sky130_fd_pr__pfet_01v8_lvt w=10  l=2   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own n-well on source saves body effect
-xmfn     gp     vbn    gn     vss    sky130_fd_pr__nfet_01v8_lvt w=5   l=1         ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xmnd2 at a quarter of its current
+* The floating pair carries a whole unit, because its current is all that
+* pulls gn back down after a sourced load is released while Cgg has kicked
+* gn up with gp.
+xmfp     gn     vbp    gp     gp     sky130_fd_pr__pfet_01v8_lvt w=10  l=1   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own n-well on source saves body effect
+xmfn     gp     vbn    gn     vss    sky130_fd_pr__nfet_01v8_lvt w=10  l=1   nf=2  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ half of xmnd2 at half its current
 
 * nmos loop, two diodes to vss
 xmpn     vbn    pk     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ unit copy of xmpk
-xmnd2    vbn    vbn    nd     vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ four times xmfn
+xmnd2    vbn    vbn    nd     vss    sky130_fd_pr__nfet_01v8_lvt w=20  l=1   nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ twice xmfn
 xmnd1    nd     nd     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=25  l=1   nf=5  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ xmno over 16
 
 * pmos loop: one diode, and the replica of xmfp held by a current loop in place
 * of a second diode, because two stacked lvt diodes leave no room at ss and -40 C
-xmpd     kp     kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=30  l=2   nf=6  ad=8.7   as=8.7   pd=60.58  ps=60.58   $ xmpo over 16.7
-xmpr     vss    vbp    kp     kp     sky130_fd_pr__pfet_01v8_lvt w=40  l=2   nf=8  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ four times xmfp
-xmps     vbp    kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=30  l=2   nf=6  ad=8.7   as=8.7   pd=60.58  ps=60.58   $ senses the xmpd current
+xmpd     kp     kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=15  l=1   nf=3  ad=4.35  as=4.35  pd=30.58  ps=30.58   $ xmpo over 18.7, which centres the quiescent window
+xmpr     vss    vbp    kp     kp     sky130_fd_pr__pfet_01v8_lvt w=20  l=1   nf=4  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ twice xmfp at twice its current
+xmps     vbp    kp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=15  l=1   nf=3  ad=4.35  as=4.35  pd=30.58  ps=30.58   $ senses the xmpd current
 xmnv     vbp    nu     vss    vss    sky130_fd_pr__nfet_01v8     w=5   l=8   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ sets the xmpd current to one unit
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-xmpo     vout   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=500 l=2   nf=100 ad=145  as=145   pd=1000.58 ps=1000.58  $ L=2 keeps VSG over 0.22 V at ff and 125 C
+xmpo     vout   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=280 l=1   nf=56 ad=81.2  as=81.2  pd=560.58 ps=560.58   $ W/L holds VSG over 0.22 V at ff and 125 C, L=1 puts its gate pole with xrz above the crossover
 xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=1   nf=80 ad=116   as=116   pd=800.58 ps=800.58  $ 0.5 mA sink with gate below 0.7 V
 
 * miller compensation
