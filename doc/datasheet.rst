@@ -127,8 +127,9 @@ typical corner and the worst value with its corner. The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high sheet resistance and
 capacitance) and ff_hot (ff, 1.98 V, 125 C, low sheet resistance and
 capacitance). Rows are taken after one trim at 27 C unless they say
-untrimmed or code 15. Every figure comes from run 200e290, ``.ci/run`` on a
-clean clone of commit 200e290 with an empty HOME. The source says what was
+untrimmed or code 15. Every figure comes from run c620aab, ``make layout
+logic`` and then ``signoff run`` on both configurations in a clean clone of
+commit c620aab with an empty HOME. The source says what was
 simulated: "extracted" runs the four core cells (bandgap_core, core_amp,
 startup, trim_ladder) as Magic extracts them from their layouts, with the
 buffer and the mux from their schematics, which have no layout. "Model" is
@@ -148,58 +149,64 @@ corner.
      - Status
    * - Temperature coefficient, box method, -40 to 125 C
      - at most 50 ppm/C
-     - 12.3 ppm/C
-     - 29.4 ppm/C (ss_cold)
+     - 12.4 ppm/C
+     - 29.2 ppm/C (ss_cold)
      - extracted
      - met
    * - Temperature coefficient at typical (stretch)
      - at most 25 ppm/C
-     - 12.3 ppm/C
+     - 12.4 ppm/C
      -
      - extracted
      - met
    * - Temperature coefficient over mismatch, 30 samples at each corner
        (stretch, own row)
      - at most 50 ppm/C
-     - 12.1 to 24.7 ppm/C
-     - 44.3 ppm/C (ff_hot sample 26)
+     - 12.1 to 24.3 ppm/C
+     - 47.6 ppm/C (ff_hot sample 26)
      - extracted
      - met
    * - VREF at 27 C and code 15 (untrimmed), 30 samples at tt
      - 1.140 to 1.260 V
-     - 1.1920 to 1.2030 V
-     - 1.1920 V (sample 4)
+     - 1.1919 to 1.2029 V
+     - 1.1919 V (sample 4)
      - extracted
      - met
    * - VREF at 27 C after the trim, 30 samples at tt
      - 1.1952 to 1.2048 V
-     - 1.1980 to 1.2020 V
-     - 1.1980 V (sample 15)
+     - 1.1980 to 1.2019 V
+     - 1.1980 V (sample 30)
      - extracted
      - met
    * - VREF from a supply ramp at code 15
      - 1.140 to 1.260 V
-     - 1.2007 V
-     - 1.2053 V (ff_hot)
+     - 1.2006 V
+     - 1.2056 V (ff_hot)
      - extracted
      - met
    * - VREF error from 1.200 V at code 15, typical
      - at most 4.8 mV
-     - 0.69 mV
+     - 0.61 mV
      -
      - extracted
      - met
    * - Line regulation, 1.62 to 1.98 V
      - at most 3 mV
-     - 0.146 mV
-     - 0.53 mV (ff_hot)
+     - 0.091 mV
+     - 0.48 mV (ff_hot)
      - extracted
      - met
-   * - Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and
-       +0.5 mA
+   * - Buffer phase margin, 10, 33 and 100 pF, each at DC loads from
+       0.5 mA sunk to 0.5 mA sourced, 30 to 100 uA either way among them
      - at least 50 deg
-     - 67.5 deg (100 pF)
-     - 53.5 deg (ff_hot, 100 pF)
+     - 69.6 deg (100 pF)
+     - 59.9 deg (ff_hot, 100 pF)
+     - extracted
+     - met
+   * - Buffer phase margin at ff, 125 C, 1.62 V, the same loads (own row)
+     - at least 50 deg
+     -
+     - 57.9 deg (100 pF)
      - extracted
      - met
    * - Core loop phase margin
@@ -222,8 +229,15 @@ corner.
      - met
    * - Recovery to 2 mV after a 0.5 mA load step, 10 and 100 pF
      - at most 2 us
-     - 1.40 us
-     - 1.55 us (ss_cold, 10 pF)
+     - 1.06 us
+     - 1.38 us (ss_cold, 10 pF)
+     - extracted
+     - met
+   * - Recovery after a 0.5 mA load step at ss, 125 C, 1.62 and 1.98 V,
+       10 and 100 pF (own row)
+     - at most 2 us
+     -
+     - 1.49 us (1.62 V, 10 pF)
      - extracted
      - met
    * - Output noise density at 10 kHz
@@ -234,38 +248,38 @@ corner.
      - met
    * - Supply current, mission mode
      - at most 180 uA
-     - 127.1 uA
+     - 128.3 uA
      -
      - extracted
      - met
    * - Supply current, mission mode, every corner (own row)
      - at most 180 uA
-     - 127.1 uA
-     - 158.9 uA (ff_hot)
+     - 128.3 uA
+     - 163.1 uA (ff_hot)
      - extracted
      - met
    * - Buffer output stage quiescent current (own row)
      - 35 to 56 uA
-     - 47.2 uA
-     - 39.3 uA (ss_cold), 52.3 uA (ff_hot)
+     - 46.4 uA
+     - 36.2 uA (ss_cold), 54.5 uA (ff_hot)
      - extracted
      - met
    * - Supply rejection at 100 kHz, 100 pF (stretch)
      - at least 40 dB
      - 22.0 dB
-     - 21.2 dB (ss_cold)
+     - 21.0 dB (ss_cold)
      - extracted
      - missed
    * - Supply rejection at the tap at 100 kHz (stretch, own row)
      - at least 44 dB
-     - 34.1 dB
+     - 34.2 dB
      - 32.8 dB (ff_hot)
      - extracted
      - missed
    * - Ripple added by the buffer at 100 kHz, 100 pF (stretch, own row)
      - at least 50 dB
-     - 23.3 dB
-     - 21.0 dB (ss_cold)
+     - 23.1 dB
+     - 20.8 dB (ss_cold)
      - extracted
      - missed
    * - Start-up after a 2 us or 1 ms supply ramp, VREF within 2 mV
@@ -302,7 +316,7 @@ corner.
        words (own row)
      - at most 0.5 mV
      - 0.00001 mV
-     - 0.001 mV (ff_hot)
+     - 0.0005 mV (ff_hot)
      - extracted and logic
      - met
    * - Mirror ratio sigma, MP1 to MP2 (own row)
@@ -319,14 +333,14 @@ corner.
      - met
    * - Model against transistors, VREF at six points not fitted
      - at most 2 mV
-     - 0.41 mV
-     - 0.45 mV (ff_hot)
+     - 0.48 mV
+     - 0.61 mV (ff_hot)
      - model
      - met
    * - Model against transistors, test pin at those points (own row)
      - at most 2 mV
-     - 0.30 mV
-     - 0.46 mV (ff_hot)
+     - 0.28 mV
+     - 0.43 mV (ff_hot)
      - model
      - met
    * - Trim step at 27 C, smallest and largest over 32 codes (own rows)
@@ -388,6 +402,11 @@ the buffer's Miller capacitor feeds the ripple on its PMOS gate into the
 load. Of the spread of trimmed TC over mismatch, 90 % comes from the PNP's
 own saturation-current and xti mismatch, which a one-point trim cannot see
 (design notes, section 6).
+
+At ff and 125 C with high sheet resistance, a crossing that no sign-off
+corner reaches, the buffer holds VREF 2.2 mV above its unloaded value while
+it sinks 0.5 mA, so the load-step limit is missed there (design notes,
+section 5.4).
 
 The drawn core passes its own sign-off (signoff/core.toml) in the same run:
 zero DRC errors in Magic and KLayout and an LVS match in netgen on all four
@@ -511,7 +530,7 @@ unknown trim or mux input gives NaN on both outputs.
 ==========================
 
 The curves below come from ``make sim`` on the circuits and benches of commit
-200e290, at tt unless the caption names the corners, with the core cells
+c620aab, at tt unless the caption names the corners, with the core cells
 extracted.
 
 .. figure:: plots/vref_temperature.png

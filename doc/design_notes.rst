@@ -105,7 +105,9 @@ extracted from build/layout and the buffer and mux from their schematics.
 "Scratch copy" means a copy of the project outside the repository, changed
 as the section says and run with the project's benches on the schematic
 unless the section says the cells were extracted; its changes were not
-taken unless the section says so.
+taken unless the section says so. "Run c620aab" is ``make layout logic``
+and then ``signoff run`` on both configurations in a clean clone of commit
+c620aab with an empty HOME.
 
 3.1 Test mux gate on vbe
 ------------------------
@@ -889,6 +891,111 @@ buffer_loop and load_step at the three corners, on the schematic). Lengths
 of 19 and 17 um (9.5 and 8.5 kOhm) gave 54.0 and 52.9 deg at ff_hot with
 100 pF.
 
+3.39 Buffer recovery and margin at the hot crossings
+----------------------------------------------------
+
+Two rows missed at crossings that the locked corners do not reach. Both
+are now rows of signoff/bandgap.toml: load_step_slow_hot (ss with high
+sheet resistance, 125 C, 1.62 and 1.98 V) and
+buffer_phase_margin_fast_low_supply (ff with low sheet resistance, 125 C,
+1.62 V), and bench buffer_loop also solves DC loads of 30, 50, 70 and
+100 uA either way, across the class-AB handover. On commit fdd74ed
+(``signoff sim``, core cells extracted) the release of the sourced 0.5 mA
+at ss, 125 C, 1.62 V settled in 2.13 us with 10 pF and 2.12 us with
+100 pF, and the margin at ff, 125 C, 1.62 V with 100 pF was 48.99 deg
+sinking 50 uA, 49.06 deg at 70 uA and 49.89 deg at 30 uA, against
+52.42 deg with no load.
+
+The waveforms of the release show the cause of the first miss. The jump of
+VREF kicks gp up through the Miller capacitor, and gn with it through the
+gp-to-gn capacitor, so 0.1 us after the release both output devices carry
+about 140 uA. Only the floating pair's sink, half a unit (about 1.2 uA),
+pulls gn back down, so the two output currents fall together and VREF
+creeps back with a time constant near 0.5 us. The second miss comes from
+the gate of the 500/2 output PMOS, about 6 pF by estimate, which with the
+9 kOhm zero resistor puts a pole near 2 MHz. As the output NMOS takes over
+a sunk load, the output gm rises and lifts the crossover toward that pole.
+
+The floating pair and its copy on the mirror input now carry one unit, and
+both floating devices are widened to the current density of their loop
+replicas. The output PMOS is 280/1 and the PMOS loop devices are at
+L = 1, so the gate area of the output device falls from 1,000 to
+280 um^2. With the old loop ratio of 16.7, L = 1 moved the quiescent
+current at ss_cold to 34.9 uA (bench top), so the ratio of xmpo to xmpd
+is now 18.7. The table gives the attempts, each on scratch copies of the two
+bench decks that ``signoff sim`` wrote for the failing cases, with the
+core cells extracted: the slower edge of bench load_step at ss, 125 C,
+1.62 V and 10 pF, and the worst margin of bench buffer_loop at ff, 125 C,
+1.62 V and 100 pF. The margin of the first four rows is the worst over
+-0.5 mA, -100, -70, -50 and -30 uA, 0, 30 uA and 0.5 mA, and that of the
+rest over -0.5 mA, -50 uA and 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Load step (us)
+     - Margin (deg)
+     - Note
+   * - none (commit fdd74ed)
+     - 2.13
+     - 48.99
+     -
+   * - floating pair at two units
+     - 1.42
+     - 18.7
+     - sinking 0.5 mA, a peak of 5 dB at 3 MHz; loop gain 10 dB lower
+   * - floating pair at two units, gp-to-gn capacitor 0.8 pF
+     - 1.41
+     - unstable
+     - sinking 100 uA
+   * - floating pair at one unit
+     - 1.56
+     - 41.2
+     - sinking 100 uA
+   * - output PMOS and PMOS loop at L = 1
+     - 2.07
+     - 59.4
+     -
+   * - L = 1.5 and one unit
+     - 1.53
+     - 52.6
+     -
+   * - L = 1 and two units
+     - 1.33
+     - 58.6
+     - loop gain 64 dB at no load
+   * - L = 1 and one unit
+     - 1.51
+     - 58.0
+     - quiescent 34.9 to 52.1 uA over the locked corners
+
+Two ways of recentring the quiescent current were tried with bench top at
+the three locked corners. Loop diodes xmpd and xmps of 14 um in two
+fingers of 7 um gave 38.5 to 58.7 uA, far more than the 7 % change of ratio
+explains (56 output fingers in place of 50 moved it by about a third of
+their ratio). Their fingers no longer have the 5 um width of the output
+device's, which is taken as the reason. A 5 % shorter resistor in the flat unit gave 36.7 to 54.3 uA, but
+it raises the VGS/R share of the unit, which makes the quiescent current
+higher at ff, -40 C and lower at ss, 125 C, the crossings that already
+stand furthest from the window, so it was not taken. An output PMOS of 56
+fingers of 5 um (280/1), ratio 18.7, was taken. On the schematic of the
+buffer (``signoff sim`` at the three corners and both crossings) the load
+step then takes at most 1.49 us at ss, 125 C and 1.38 us at the locked
+corners, the margin is at least 57.9 deg at ff, 125 C, 1.62 V, and the
+quiescent current is 36.2 to 54.5 uA.
+
+The repair costs trimmed TC at ff_hot. In run c620aab the nominal figure
+there is 19.7 ppm/C and row tc_mismatch reaches 47.6 ppm/C at ff_hot
+sample 26, against 17.5 and 44.3 ppm/C with the old buffer (bench tc at
+ff_hot over 30 samples on a scratch copy of commit c620aab with the old
+buffer), and every ff_hot sample moved up by 0.2 to 3.2 ppm/C. Sinks of
+four times the area (two 20/16 devices in series a side) moved the samples
+by less than 0.4 ppm/C, so the shift does not come from their mismatch.
+By estimate it is the buffer's gain error: the lowest DC loop gain over the
+loads of bench buffer_loop at ff, 125 C, 1.62 V fell from 77.1 to 68.4 dB,
+which adds about 0.3 mV of error at 125 C that the 27 C trim cannot see.
+
 4. Headroom at ss, -40 C, 1.62 V
 ================================
 
@@ -1120,6 +1227,68 @@ with low sheet resistance (``signoff sim signoff/bandgap.toml top startup
 cells extracted). The supply current is 150.7 uA, VREF at code 15 is
 1.2048 V at 125 C, and the 2 us and 1 ms ramps settle in 27.8 and 0 us to
 1.2048 V. The other crossings of 5.2 were not run again.
+
+5.4 Buffer repair
+-----------------
+
+After the repair of 3.39 the buffer's benches ran at the crossings that
+the new rows do not hold, with ``signoff sim`` on scratch copies of commit
+c620aab whose configuration adds three corners (ss_low, ff_high and
+ff_cold as in 5.2), and bench top at ss, 125 C, 1.62 V and at ff, 125 C,
+1.62 V through ``--at`` on ss_cold and ff_hot. The cells were extracted.
+The table gives what those runs printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_low
+     - ff_high
+     - ff_cold
+     - ss, 125 C, 1.62 V
+     - ff, 125 C, 1.62 V
+   * - top, VREF at code 15 (V)
+     - 1.2010
+     - 1.1921
+     - 1.1992
+     - 1.1937
+     - 1.2051
+   * - top, supply current (uA)
+     - 135.5
+     - 120.7
+     - 144.6
+     - 118.3
+     - 153.7
+   * - top, output stage quiescent current (uA)
+     - 48.6
+     - 40.3
+     - 57.0
+     - 38.4
+     - 50.0
+   * - buffer_loop, worst margin (deg)
+     - 62.1
+     - 74.8
+     - 68.1
+     - not run
+     - 57.9 (row)
+   * - load_step, slowest edge (us)
+     - 0.80
+     - never within 2 mV
+     - 0.83
+     - 1.49 (row)
+     - 0.95
+
+At ff_high the buffer sinking 0.5 mA holds VREF 2.2 mV above its unloaded
+value (2.4 mV at 1.62 V), so bench load_step never finds it within 2 mV.
+Sinking, the output PMOS keeps only the least current of the class-AB loop
+and leaves the load mirror about 0.15 V of VSD, where its output
+resistance falls. The buffer of commit fdd74ed held 1.07 mV there but took
+2.39 us (2.45 us at 1.62 V), so this crossing missed the row before the
+repair as well. No sign-off corner pairs ff with high sheet resistance, so
+the case is listed in signoff/pending. The quiescent current at ff_cold,
+57.0 uA, is still over the 56 uA of row buffer_quiescent, which holds at the
+three locked corners only (58.0 uA with the buffer before the repair,
+finding DR-42 of the review of the supply-rejection landing).
 
 6. Shares of the trimmed TC spread
 ==================================

@@ -46,7 +46,7 @@ present circuits.
      - Non-PTAT budget of 2.4 mV at VREF, amplifier input devices sized for
        0.25 mV, and the trimmed TC printed over 30 samples.
      - tc_mismatch row (tt, ss_cold, ff_hot)
-     - run: met, 44.3 ppm/C worst of 90
+     - run: met, 47.6 ppm/C worst of 90
    * - DR-3
      - At ss, -40 C and 1.62 V the lvt input pair and its tail get about
        0.75 V. A narrow pair, a well on vdd or a tail mirrored from pgate
@@ -293,6 +293,13 @@ present circuits.
      - An off state for any pin voltage (architecture 8.3).
      - a row on the VREF shift with the mux off, not built yet
      - open, with the test-mux change
+   * - DR-52
+     - Buffer at ss, 125 C: load step 2.13 us. At ff, 125 C, 1.62 V:
+       48.99 deg at the class-AB handover.
+     - moderate
+     - Floating pair at one unit, output PMOS and its loop at L = 1.
+     - load_step_slow_hot, buffer_phase_margin_fast_low_supply
+     - run: met
 
 2. Runs behind the status
 =========================
@@ -309,9 +316,11 @@ bandgap_core and trim_ladder drawn again, every row on the four core cells
 extracted. Run e7ca906 is ``.ci/run`` on a
 clean clone of commit e7ca906 with an empty HOME: the folded-cascode core
 amplifier drawn and extracted with the three other core cells, and the
-repaired buffer from its schematic. The runs of the core alone are the core block
-bench of the design notes, and the scratch runs are named in the design
-notes with their sections.
+repaired buffer from its schematic. Run c620aab is ``make layout logic`` and
+``signoff run`` on both configurations in a clean clone of commit c620aab
+with an empty HOME, with the buffer of design notes 3.39. The runs of the
+core alone are the core block bench of the design notes, and the scratch
+runs are named in the design notes with their sections.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +367,8 @@ notes with their sections.
        runs outside CI, design notes section 5) holds every limit. MP1's VSD
        over mismatch samples there is not run.
    * - DR-8
-     - Row load_step: the slowest edge settles in 1.55 us (ss_cold, 10 pF),
-       with peaks of 0.24 to 0.28 V.
+     - Row load_step in run c620aab: the slowest edge settles in 1.38 us
+       (ss_cold, 10 pF), with peaks of 0.17 to 0.20 V.
    * - DR-9
      - Bench top switches vbe onto the 50 pF pin at 0 V at 200 us. Node a
        collapses and the core restarts by itself before 600 us at every

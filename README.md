@@ -65,11 +65,12 @@ The diagram shows the signal path and the blocks of spice/.
 
 ## 2 Results
 
-Every figure below comes from one run, named run 200e290: `.ci/run` on a
-clean clone of commit 200e290 with an empty HOME, which ran `signoff run` on
-both configurations in 26.4 minutes on 8 cores. Both signoff/core.toml and
-signoff/bandgap.toml ended SIGNOFF PASS; the missed rows below are stretch
-rows, which gate nothing and stay in signoff/pending with their records. The
+Every figure below comes from one run, named run c620aab: `make layout
+logic` and then `signoff run` on both configurations, in a clean clone of
+commit c620aab with an empty HOME, on 8 cores shared with other
+simulations. Both signoff/core.toml and signoff/bandgap.toml ended SIGNOFF
+PASS; the missed rows below are stretch rows, which gate nothing and stay
+in signoff/pending with their records. The
 Source column says what was simulated: "extracted" rows run the four core
 cells as Magic extracts them from build/layout, with the buffer and the mux
 from their schematics (signoff marks such rows "on the schematic", because
@@ -84,37 +85,39 @@ gives the typical value of each row beside its worst.
 
 | Row | Limit | Worst (corner) | Range | Source | Status |
 |---|---|---|---|---|---|
-| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 29.4 ppm/C (ss_cold) | 12.3 to 29.4 | extracted | met |
-| TC at typical (stretch) | at most 25 ppm/C | 12.3 ppm/C (tt) |  | extracted | met |
-| TC over 30 mismatch samples at tt, ss_cold and ff_hot (stretch, own row) | at most 50 ppm/C | 44.3 ppm/C (ff_hot sample 26) | 10.4 to 44.3 | extracted | met |
-| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.1920 V | 1.1920 to 1.2030 | extracted | met |
-| VREF at 27 C after the trim, 30 mismatch samples at tt | 1.1952 to 1.2048 V | 1.1980 V | 1.1980 to 1.2020 | extracted | met |
-| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.69 mV (tt) |  | extracted | met |
-| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2053 V (ff_hot) | 1.1979 to 1.2053 | extracted | met |
-| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.53 mV (ff_hot) | 0.037 to 0.53 | extracted | met |
-| Buffer phase margin, 10, 33 and 100 pF, each at -0.5, 0 and +0.5 mA | at least 50 deg | 53.5 deg (ff_hot, 100 pF) | 53.5 to 113.4 | extracted | met |
+| TC, box method, -40 to 125 C, after the 27 C trim | at most 50 ppm/C | 29.2 ppm/C (ss_cold) | 12.4 to 29.2 | extracted | met |
+| TC at typical (stretch) | at most 25 ppm/C | 12.4 ppm/C (tt) |  | extracted | met |
+| TC over 30 mismatch samples at tt, ss_cold and ff_hot (stretch, own row) | at most 50 ppm/C | 47.6 ppm/C (ff_hot sample 26) | 10.7 to 47.6 | extracted | met |
+| VREF at 27 C and code 15, 30 mismatch samples at tt | 1.140 to 1.260 V | 1.1919 V | 1.1919 to 1.2029 | extracted | met |
+| VREF at 27 C after the trim, 30 mismatch samples at tt | 1.1952 to 1.2048 V | 1.1980 V | 1.1980 to 1.2019 | extracted | met |
+| VREF from a supply ramp at code 15, error at tt | at most 4.8 mV | 0.61 mV (tt) |  | extracted | met |
+| VREF from a supply ramp at code 15, every corner | 1.140 to 1.260 V | 1.2056 V (ff_hot) | 1.1979 to 1.2056 | extracted | met |
+| Line regulation, 1.62 to 1.98 V | at most 3 mV | 0.48 mV (ff_hot) | 0.091 to 0.48 | extracted | met |
+| Buffer phase margin, 10, 33 and 100 pF, each at DC loads from 0.5 mA sunk to 0.5 mA sourced, 30 to 100 uA either way among them | at least 50 deg | 59.9 deg (ff_hot, 100 pF) | 59.9 to 116.2 | extracted | met |
+| Buffer phase margin at ff, 125 C, 1.62 V, the same loads (own row) | at least 50 deg | 57.9 deg (100 pF) | 57.9 to 103.7 | extracted | met |
 | Core loop phase margin | at least 50 deg | 74.8 deg (ff_hot) | 74.8 to 78.0 | extracted | met |
 | Core loop gain at DC (own row) | at least 60 dB | 65.3 dB (ss_cold) | 65.3 to 73.6 | extracted | met |
 | Core amplifier tail margin over VDS,sat (own row) | at least 40 mV | 57.6 mV (ss_cold) | 57.6 to 1,083 | extracted | met |
-| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.55 us (ss_cold, 10 pF) | 1.35 to 1.55 | extracted | met |
+| Load step of 0.5 mA, recovery to 2 mV, 10 and 100 pF | at most 2 us | 1.38 us (ss_cold, 10 pF) | 0.89 to 1.38 | extracted | met |
+| Load step at ss, 125 C, 1.62 and 1.98 V (own row) | at most 2 us | 1.49 us (1.62 V, 10 pF) | 1.39 to 1.49 | extracted | met |
 | Output noise at 10 kHz | at most 1 uV/rtHz | 0.31 uV/rtHz (ff_hot) | 0.24 to 0.31 | extracted | met |
-| Supply current at tt | at most 180 uA | 127.1 uA |  | extracted | met |
-| Supply current at every corner (own row) | at most 180 uA | 158.9 uA (ff_hot) | 102.0 to 158.9 | extracted | met |
-| Buffer output stage quiescent current (own row) | 35 to 56 uA, a spread within 1.6 | 39.3 and 52.3 uA (ss_cold, ff_hot) | 39.3 to 52.3 | extracted | met |
-| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | 21.2 dB (ss_cold) | 21.2 to 23.4 | extracted | missed |
-| PSRR at the tap at 100 kHz (stretch, own row) | at least 44 dB | 32.8 dB (ff_hot) | 32.8 to 51.7 | extracted | missed |
-| Ripple added by the buffer at 100 kHz (stretch, own row) | at least 50 dB | 21.0 dB (ss_cold) | 21.0 to 25.5 | extracted | missed |
+| Supply current at tt | at most 180 uA | 128.3 uA |  | extracted | met |
+| Supply current at every corner (own row) | at most 180 uA | 163.1 uA (ff_hot) | 100.9 to 163.1 | extracted | met |
+| Buffer output stage quiescent current (own row) | 35 to 56 uA, a spread within 1.6 | 36.2 and 54.5 uA (ss_cold, ff_hot) | 36.2 to 54.5 | extracted | met |
+| PSRR at 100 kHz with 100 pF (stretch) | at least 40 dB | 21.0 dB (ss_cold) | 21.0 to 23.4 | extracted | missed |
+| PSRR at the tap at 100 kHz (stretch, own row) | at least 44 dB | 32.8 dB (ff_hot) | 32.8 to 51.5 | extracted | missed |
+| Ripple added by the buffer at 100 kHz (stretch, own row) | at least 50 dB | 20.8 dB (ss_cold) | 20.8 to 25.3 | extracted | missed |
 | Start-up, 2 us and 1 ms supply ramps | at most 100 us | 45.4 us (ss_cold, 2 us ramp) | 0 to 45.4 | extracted | met |
 | Test pin against VREF | at most 0.5 mV | 0.005 mV (ss_cold) |  | extracted | met |
 | Test pin against VBE, after vbe onto a discharged pin | at most 0.5 mV | 0.006 mV (ss_cold) |  | extracted | met |
 | Mirror ratio sigma, 30 samples at tt and ss_cold (own row) | at most 0.22 % | 0.163 % (ss_cold) | 0.134 to 0.163 | extracted | met |
 | Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.228 mV |  | extracted | met |
-| Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 29.4 ppm/C, 74.8 deg, 45.4 us, 1.1991 V | | extracted | met |
+| Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 29.2 ppm/C, 74.8 deg, 45.4 us, 1.1990 V | | extracted | met |
 | Drawn core: DRC in Magic and KLayout, LVS in netgen, 4 cells | zero errors, match | 0 errors, 4 matches | | layout | met |
 | Test pin against VREF and VBE, mux set by the register in d_cosim (own rows) | at most 0.5 mV | 0.006 mV (ss_cold, VBE) | 0.0010 to 0.0063 | extracted and logic | met |
-| VREF after the reset into mission mode (own row) | at most 0.5 mV | 0.001 mV (ff_hot) | | extracted and logic | met |
-| Model against transistors, VREF at six points not fitted | at most 2 mV | 0.45 mV (ff_hot) | 0.41 to 0.45 | model | met |
-| Model against transistors, test pin (own row) | at most 2 mV | 0.46 mV (ff_hot) | 0.24 to 0.46 | model | met |
+| VREF after the reset into mission mode (own row) | at most 0.5 mV | 0.0005 mV (ff_hot) | | extracted and logic | met |
+| Model against transistors, VREF at six points not fitted | at most 2 mV | 0.61 mV (ff_hot) | 0.46 to 0.61 | model | met |
+| Model against transistors, test pin (own row) | at most 2 mV | 0.43 mV (ff_hot) | 0.24 to 0.43 | model | met |
 | Trim step at 27 C over all 32 codes (own rows) | 3.77 to 4.77 mV | 4.23 mV (ss_cold), 4.31 mV (ff_hot) | 4.23 to 4.31 | model | met |
 | Trim transfer monotonic (own row) | every step positive | yes | | model | met |
 | TC after the trim, from the model (own row) | at most 50 ppm/C | 34.6 ppm/C (ss_cold) | 14.4 to 34.6 | model | met |
@@ -135,6 +138,11 @@ sets, is 1.20069, 1.20505 and 1.19507 V at tt, ss with high sheet and ff
 with low sheet (`make zerotc` on commit 200e290, core cells extracted). Its budget of 1.200 V
 within 5 mV is missed at ss by 0.05 mV, and the miss stays in
 signoff/pending (design notes 3.33).
+
+At ff and 125 C with high sheet resistance, a crossing that no sign-off
+corner reaches, the buffer holds VREF 2.2 mV above its unloaded value while
+it sinks 0.5 mA, so the load-step limit of 2 mV in 2 us is missed there.
+The case stays in signoff/pending (design notes 5.4).
 
 The main curves of `make sim` are in doc/plots: the supply ramp with both mux
 states (top_startup.png), VREF after the trim against temperature at the
