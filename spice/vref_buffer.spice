@@ -120,7 +120,7 @@ xmpo     vout   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=280 l=1   nf=
 xmno     vout   gn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=1   nf=80 ad=116   as=116   pd=800.58 ps=800.58  $ 0.5 mA sink with gate below 0.7 V
 
 * miller compensation
-xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.4 MHz crossover at tt and 100 pF
+xccp     vout   cz     sky130_fd_pr__cap_mim_m3_1 w=77 l=77   $ 12 pF with xmn2 sets a 1.3 MHz crossover at tt and 100 pF
 xrz      cz     gp     vss    sky130_fd_pr__res_high_po w=0.69 l=18   $ 9 kOhm, 10 kOhm left a 0 dB plateau at 4 MHz sourcing 0.5 mA into 33 pF
 
 * gn follows gp through this capacitor above a few MHz, because the floating
