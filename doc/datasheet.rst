@@ -82,7 +82,9 @@ pins.
      - Buffered reference, 10 to 100 pF, up to 0.5 mA sourced or sunk
    * - test
      - output
-     - Test pin, VREF or VBE unbuffered, high impedance while test_en is low
+     - Test pin, VREF or VBE unbuffered. With test_en low it must be left
+       open or held at vss, because held at vdd it leaks into node a when hot
+       and VREF misses the temperature-coefficient limit
    * - trim4 .. trim0
      - input
      - Trim code, 15 is nominal
@@ -288,13 +290,14 @@ corner.
      - 45.4 us (ss_cold, 2 us ramp)
      - extracted
      - met
-   * - Test pin against VREF
+   * - Test pin against VREF, read with a 1 GOhm and 50 pF meter
      - at most 0.5 mV
      - 0.003 mV
      - 0.005 mV (ss_cold)
      - extracted
      - met
-   * - Test pin against VBE, after VBE onto a discharged pin
+   * - Test pin against VBE, after VBE onto a discharged pin, read with a
+       1 GOhm and 50 pF meter
      - at most 0.5 mV
      - 0.002 mV
      - 0.006 mV (ss_cold)
@@ -478,15 +481,18 @@ after the word.
 6. Trim procedure
 =================
 
-The trim is taken at 27 C with the tester's voltmeter on the test pin. VREF
-and VBE are read at code 15, and ``trim::code VREF VBE`` (tcl/trim.tcl)
-returns the code. VREF at code k is VBE + P (1 + (k - 15) f), where P is
-the PTAT share VREF - VBE read at code 15 and f is 0.00989, one step of the
-ladder over the share at code 15 (from the tap voltages that the model
-bench read at tt in run 68e8199, and the same to four digits for the ladder
-of commit 200e290). The step therefore follows the part's own PTAT term, and a
-part at either untrimmed limit still lands within 0.4 %. The fuse word to
-program is the code XOR 01111.
+The trim is taken at 27 C with a voltmeter of at least 1 GOhm input
+resistance on the test pin (the benches load the pin with 1 GOhm, and with
+50 pF beside it where they read it in time). With 10 MOhm the VBE reading
+misses the 0.5 mV limit at ss_cold, and a lower input resistance moves the
+trim code. VREF and VBE are read at code 15, and ``trim::code VREF VBE``
+(tcl/trim.tcl) returns the code. VREF at code k is VBE + P (1 + (k - 15) f),
+where P is the PTAT share VREF - VBE read at code 15 and f is 0.00989, one
+step of the ladder over the share at code 15 (from the tap voltages that the
+model bench read at tt in run 68e8199, and the same to four digits for the
+ladder of commit 200e290). The step therefore follows the part's own PTAT
+term, and a part at either untrimmed limit still lands within 0.4 %. The
+fuse word to program is the code XOR 01111.
 
 The procedure refuses, with an error that names the cause, a reading that
 is missing, not a number or not finite, a VBE reading at or above the VREF

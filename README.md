@@ -108,8 +108,8 @@ gives the typical value of each row beside its worst.
 | PSRR at the tap at 100 kHz (stretch, own row) | at least 44 dB | 32.8 dB (ff_hot) | 32.8 to 51.5 | extracted | missed |
 | Ripple added by the buffer at 100 kHz (stretch, own row) | at least 50 dB | 20.8 dB (ss_cold) | 20.8 to 25.3 | extracted | missed |
 | Start-up, 2 us and 1 ms supply ramps | at most 100 us | 45.4 us (ss_cold, 2 us ramp) | 0 to 45.4 | extracted | met |
-| Test pin against VREF | at most 0.5 mV | 0.005 mV (ss_cold) |  | extracted | met |
-| Test pin against VBE, after vbe onto a discharged pin | at most 0.5 mV | 0.006 mV (ss_cold) |  | extracted | met |
+| Test pin against VREF, read with a 1 GOhm and 50 pF meter | at most 0.5 mV | 0.005 mV (ss_cold) |  | extracted | met |
+| Test pin against VBE, after vbe onto a discharged pin, read with a 1 GOhm and 50 pF meter | at most 0.5 mV | 0.006 mV (ss_cold) |  | extracted | met |
 | Mirror ratio sigma, 30 samples at tt and ss_cold (own row) | at most 0.22 % | 0.163 % (ss_cold) | 0.134 to 0.163 | extracted | met |
 | Core amplifier offset sigma, 30 samples at tt (own row) | at most 0.25 mV | 0.228 mV |  | extracted | met |
 | Drawn core: TC, core phase margin, start-up, trimmed VREF (signoff/core.toml) | as above | 29.2 ppm/C, 74.8 deg, 45.4 us, 1.1990 V | | extracted | met |
@@ -161,7 +161,7 @@ The top-level subcircuit `bandgap` has these ports.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V analog supply and ground |
 | vref | output | Buffered reference, 10 to 100 pF, up to 0.5 mA sourced or sunk |
-| test | output | Test pin, high impedance while test_en is low |
+| test | output | Test pin, VREF or VBE unbuffered. With test_en low it must be left open or held at vss, because held at vdd it leaks into node a when hot and VREF misses the temperature-coefficient limit |
 | trim4 .. trim0 | input | Trim code, 15 is nominal |
 | test_en, test_sel | input | Test pin enable, and source select (0 vref, 1 vbe) |
 
