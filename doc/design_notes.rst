@@ -1290,6 +1290,69 @@ the case is listed in signoff/pending. The quiescent current at ff_cold,
 three locked corners only (58.0 uA with the buffer before the repair,
 finding DR-42 of the review of the supply-rejection landing).
 
+5.5 Test pin in mission mode and the tester's meter
+---------------------------------------------------
+
+Two conditions of use of the test pin ran outside CI with ``signoff sim``
+on scratch copies of commit 92883c8, the core cells extracted and the mux
+and buffer from their schematics. First, bench line changed on a copy to
+solve one operating point at code 15 with test_en low and the pin in four
+states: the 1 GOhm meter, open, held at vss through 1 kOhm and held at vdd
+through 1 kOhm. Second, bench top with its meter at 10 MOhm in place of
+1 GOhm, at the three locked corners. The table gives what those runs
+printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - tt, 125 C
+     - ff_hot
+     - ss_cold
+   * - line, VREF with the meter (V)
+     - 1.20061
+     - 1.19830
+     - 1.20558
+     - not run
+   * - line, VREF change with the pin open (mV)
+     - 0.00
+     - 0.00
+     - 0.00
+     - not run
+   * - line, VREF change with the pin at vss (mV)
+     - 0.00
+     - 0.00
+     - 0.00
+     - not run
+   * - line, VREF change with the pin at vdd (mV)
+     - 0.13
+     - 11.8
+     - 45.2
+     - not run
+   * - top, 10 MOhm meter, pin against VREF (mV)
+     - 0.270
+     - not run
+     - 0.174
+     - 0.484
+   * - top, 10 MOhm meter, pin against VBE (mV)
+     - 0.180
+     - not run
+     - 0.107
+     - 0.629
+
+Held at vdd, the off lvt PMOS of the vbe gate has its gate and its pin-side
+terminal both at vdd, and its leakage into node a grows with temperature,
+so VREF rises at the hot end. By estimate the trimmed TC at tt grows by up
+to 60 ppm/C (11.8 mV over 1.2 V and 165 K); the tc bench itself was not run
+with the pin held. Left open, the pin settles at 0.90 V at tt and 1.46 V at ff_hot,
+set by the junction leakage of the gates, and VREF does not move. The
+datasheet therefore asks for the pin open or at vss while test_en is low;
+finding DR-41 of the review (an off state for any pin voltage) stays open
+with the test-mux change. With 10 MOhm the meter's current through the on
+gate costs 0.63 mV of the VBE reading at ss_cold, over the 0.5 mV of row
+test_mux_vbe, so the datasheet names a meter of at least 1 GOhm.
+
 6. Shares of the trimmed TC spread
 ==================================
 

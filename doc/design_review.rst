@@ -119,7 +119,7 @@ present circuits.
      - Decompose the spread by source, cut the controllable terms (DR-12),
        sample tc_mismatch at all three corners.
      - tc_mismatch at tt, ss_cold, ff_hot; decomposition in the design notes
-     - run: 53.0 ppm/C worst of 90, open
+     - run: met, 47.6 ppm/C worst of 90 (DR-2)
    * - DR-12
      - MP1 and MP2 in weak inversion: ratio sigma 0.248 % at ff, -40 C.
      - moderate
@@ -133,7 +133,7 @@ present circuits.
      - serious (stretch row)
      - A core driver referred to vdd; attempts recorded.
      - psrr (stretch) with psrr_vtap_100k_db
-     - run: open after three attempts, 19.3 dB at worst
+     - run: open after three attempts, 21.0 dB at worst
    * - DR-14
      - ``make sim`` fails on a new machine without gnuplot.
      - moderate
@@ -202,14 +202,14 @@ present circuits.
        tail kept.
      - psrr and psrr_vtap; line, startup and core_phase_margin at every
        corner; core_loop prints the tail margin
-     - run: vtap 30.4 to 33.1 dB, open
+     - run: vtap 32.8 to 51.5 dB, open
    * - DR-24
      - The buffer's Miller capacitor feeds the supply forward into the load.
      - serious (stretch row)
      - Indirect compensation through a common-gate device; tried and not
        taken (design notes 3.28).
      - psrr_buffer, buffer_phase_margin, load_step
-     - run: 21.1 to 25.6 dB, open
+     - run: 20.8 to 25.3 dB, open
    * - DR-25
      - The output stage's quiescent current runs from 32.4 to 102.1 uA over
        the corners.
@@ -338,8 +338,10 @@ runs are named in the design notes with their sections.
    * - DR-2
      - Row tc_mismatch in run 73aa1f1: 12.2 to 53.0 ppm/C over 90 samples
        (30 at each corner), with two ss_cold samples over 50 ppm/C. The
-       amplifier offset sigma is 0.228 mV (row amplifier_offset). The row is a
-       stretch row and stays open; DR-11 gives the shares of the spread.
+       amplifier offset sigma is 0.228 mV (row amplifier_offset). DR-11
+       gives the shares of the spread. Run c620aab: 10.7 to 47.6 ppm/C, the
+       worst at ff_hot sample 26, so the row is met (44.3 in run 200e290,
+       DR-27).
    * - DR-3
      - Rows line_regulation, core_phase_margin and function met at ss_cold.
        The operating point of the core alone at ss_cold puts the tail at
@@ -395,7 +397,7 @@ runs are named in the design notes with their sections.
        Attempts 1 and 2 are in design notes section 3.16; attempt 2 reached
        22.3 dB at its worst corner and missed line regulation and start-up.
        Attempt 3 (design notes 3.27 and 3.28) reached 19.3 dB at its worst
-       corner in run e7ca906 (DR-23, DR-24).
+       corner in run e7ca906 (DR-23, DR-24). Run c620aab: 21.0 to 23.4 dB.
    * - DR-14
      - ``make sim`` in a fresh clone of commit 73aa1f1 with an empty HOME, on
        a machine without gnuplot: the target installed gnuplot-nox through
@@ -435,11 +437,13 @@ runs are named in the design notes with their sections.
        65.4 to 73.7 dB, amp_tail_margin 57.8 mV at ss_cold, line_regulation
        0.53 mV at ff_hot, core_phase_margin 65.0 to 68.1 deg, startup met at
        both ramps. Design notes 3.27 give the steps and the probe that puts
-       the rest of the ripple below pgate.
+       the rest of the ripple below pgate. Run c620aab: psrr_vtap 32.8 to
+       51.5 dB.
    * - DR-24
      - Row psrr_buffer in run e7ca906: 21.1 to 25.6 dB. The indirect
        compensation of design notes 3.28 reached 34.0 to 39.7 dB but
-       oscillated after power-up, and was not taken.
+       oscillated after power-up, and was not taken. Run c620aab, with the
+       buffer of design notes 3.39: 20.8 to 25.3 dB.
    * - DR-25
      - Rows buffer_quiescent and supply_current_corners in run e7ca906: the
        output stage draws 39.3 to 52.2 uA (a factor of 1.33) and the macro
@@ -492,3 +496,16 @@ runs are named in the design notes with their sections.
      - Row startup in run e7ca906 at three corners and both ramps, and bench
        startup at ff, 125 C, 1.62 V on commit e7ca906 outside CI: 44.2 us and
        0 us, both settling at 1.2033 V.
+   * - DR-41
+     - Not run as a row in this release. Operating points outside CI on
+       commit 92883c8 (design notes 5.5): with test_en low and the pin held
+       at vdd through 1 kOhm, VREF rises by 45.2 mV at ff_hot and 11.8 mV at
+       tt and 125 C; with the pin open or held at vss it stays within
+       0.01 mV of its value with the meter. The datasheet's pin table asks
+       for the pin open or at vss.
+   * - DR-52
+     - Rows load_step_slow_hot and buffer_phase_margin_fast_low_supply in
+       run c620aab: 1.49 us at worst (1.62 V, 10 pF) and 57.9 deg at worst
+       (100 pF); on commit fdd74ed, before the repair of design notes 3.39,
+       they gave 2.13 us and 48.99 deg. Rows load_step and
+       buffer_phase_margin in the same run: 1.38 us and 59.9 deg.
