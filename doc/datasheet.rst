@@ -402,9 +402,11 @@ follows vdd. It raised the rejection at 100 kHz from 3.8 to 19.3 dB at the
 worst corner, after three recorded attempts (design notes, sections 3.16,
 3.27 and 3.28). The rest enters the core's branches below the gate line, and
 the buffer's Miller capacitor feeds the ripple on its PMOS gate into the
-load. Of the spread of trimmed TC over mismatch, 90 % comes from the PNP's
-own saturation-current and xti mismatch, which a one-point trim cannot see
-(design notes, section 6).
+load. Of the excess variance of trimmed TC over mismatch at tt, 31 % comes
+from the PNP's own mismatch, which a one-point trim cannot see, and 32 %
+from the MOSFETs' (amplifier offset and mirror ratio), by bench tc on 30
+samples with each source switched off in turn on commit 200e290 (design
+notes, section 6).
 
 At ff and 125 C with high sheet resistance, a crossing that no sign-off
 corner reaches, the buffer holds VREF 2.2 mV above its unloaded value while
